@@ -4,13 +4,14 @@
 vsup vdd 0 {vdd}
 vrwl rwl 0 0
 vrbl rbl 0 {vdd}
+vfoot foot 0 {vdd}
 
 * ramp WBL, then WBLB, down with WWL high, and hold with WWL low between the ramps
 vwwl wwl 0 pwl(0 0 1n 0 2n {vdd} 210n {vdd} 212n 0 220n 0 221n {vdd})
 vwbl wbl 0 pwl(0 {vdd} 5n {vdd} 205n 0 213n 0 215n {vdd})
 vwblb wblb 0 pwl(0 {vdd} 225n {vdd} 425n 0)
 
-x1 wwl rwl wbl wblb rbl vdd 0 bitcell8t
+x1 wwl rwl wbl wblb rbl foot vdd 0 bitcell8t
 
 * force q or qb through a resistor, 1 mohm on the forced side and 1 Tohm on the other
 vsweep sweep 0 0

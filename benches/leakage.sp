@@ -35,8 +35,28 @@ xarray
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
++ foot0 foot1 foot2 foot3 foot4 foot5 foot6 foot7 foot8 foot9 foot10 foot11 foot12 foot13 foot14 foot15
 + vdd_cell vss_cell
 + array16x16
+
+* hold the read feet at VDD, foot drivers on a ground of their own
+vfootgnd vss_foot 0 0
+xfoot0 0 foot0 vdd_cell vss_foot read_foot
+xfoot1 0 foot1 vdd_cell vss_foot read_foot
+xfoot2 0 foot2 vdd_cell vss_foot read_foot
+xfoot3 0 foot3 vdd_cell vss_foot read_foot
+xfoot4 0 foot4 vdd_cell vss_foot read_foot
+xfoot5 0 foot5 vdd_cell vss_foot read_foot
+xfoot6 0 foot6 vdd_cell vss_foot read_foot
+xfoot7 0 foot7 vdd_cell vss_foot read_foot
+xfoot8 0 foot8 vdd_cell vss_foot read_foot
+xfoot9 0 foot9 vdd_cell vss_foot read_foot
+xfoot10 0 foot10 vdd_cell vss_foot read_foot
+xfoot11 0 foot11 vdd_cell vss_foot read_foot
+xfoot12 0 foot12 vdd_cell vss_foot read_foot
+xfoot13 0 foot13 vdd_cell vss_foot read_foot
+xfoot14 0 foot14 vdd_cell vss_foot read_foot
+xfoot15 0 foot15 vdd_cell vss_foot read_foot
 
 * precharge the read bitlines, strobe idle
 xsense0 rbl0 0 0 so0 q0 vdd_peri 0 rbl_sense
@@ -107,19 +127,27 @@ meas tran supply find v(vdd_cell) at=190n
 meas tran cell_first avg i(vcell) from=80n to=90n
 meas tran peri_first avg i(vperi) from=80n to=90n
 meas tran ground_first avg i(vcellgnd) from=80n to=90n
+meas tran foot_first avg i(vfootgnd) from=80n to=90n
 meas tran cell_second avg i(vcell) from=180n to=190n
 meas tran peri_second avg i(vperi) from=180n to=190n
 meas tran ground_second avg i(vcellgnd) from=180n to=190n
+meas tran foot_second avg i(vfootgnd) from=180n to=190n
 meas tran macro_standby avg i(vmacro) from=180n to=190n
 
 let high = 0.8 * supply
 let low = 0.2 * supply
 if q_first < low and q_last < low and q_middle < low and q_second > high and q_corner > high and q_centre > high
-  * The array's ground carries the cell supply current and all bitline leakage into the
-  * cells, so it is the current into the array and its bitlines, counted once.
-  let per_bit_q0_na = ground_first / 256 * 1e9
-  let per_bit_q1_na = ground_second / 256 * 1e9
+  * The array's ground carries the cell supply current and all bitline and foot leakage
+  * into the cells, so it is the current into the array and its bitlines, counted once.
+  * The foot drivers' own off current is added, because the feet exist for the array.
+  let per_bit_q0_na = (ground_first + foot_first) / 256 * 1e9
+  let per_bit_q1_na = (ground_second + foot_second) / 256 * 1e9
   let per_bit_na = max(per_bit_q0_na, per_bit_q1_na)
+  let cells_q0_na = ground_first / 256 * 1e9
+  let cells_q1_na = ground_second / 256 * 1e9
+  let foot_q0_na = foot_first / 256 * 1e9
+  let foot_q1_na = foot_second / 256 * 1e9
+  print cells_q0_na cells_q1_na foot_q0_na foot_q1_na
   * both supplies, so also the sense and write blocks' own leakage, reported only
   let with_periphery_q0_na = -(cell_first + peri_first) / 256 * 1e9
   let with_periphery_q1_na = -(cell_second + peri_second) / 256 * 1e9

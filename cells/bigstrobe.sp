@@ -9,7 +9,7 @@
 XDEC CLK AQ0 AQ1 AQ2 AQ3 RE_Q WE_Q CAL_Q STROBE
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ RWL_REP PCH_B WPCH_B WEN BIAS_EN STROBE_RD VDD VSS row_decoder
++ RWL_REP PCH_B WPCH_B WEN BIAS_EN STROBE_RD FOOT_EN VDD VSS row_decoder
 
 * array
 XARRAY
@@ -18,7 +18,26 @@ XARRAY
 + WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
 + WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
++ FOOT0 FOOT1 FOOT2 FOOT3 FOOT4 FOOT5 FOOT6 FOOT7 FOOT8 FOOT9 FOOT10 FOOT11 FOOT12 FOOT13 FOOT14 FOOT15
 + VDD VSS array16x16
+
+* read feet, one per column
+XFOOT0 FOOT_EN FOOT0 VDD VSS read_foot
+XFOOT1 FOOT_EN FOOT1 VDD VSS read_foot
+XFOOT2 FOOT_EN FOOT2 VDD VSS read_foot
+XFOOT3 FOOT_EN FOOT3 VDD VSS read_foot
+XFOOT4 FOOT_EN FOOT4 VDD VSS read_foot
+XFOOT5 FOOT_EN FOOT5 VDD VSS read_foot
+XFOOT6 FOOT_EN FOOT6 VDD VSS read_foot
+XFOOT7 FOOT_EN FOOT7 VDD VSS read_foot
+XFOOT8 FOOT_EN FOOT8 VDD VSS read_foot
+XFOOT9 FOOT_EN FOOT9 VDD VSS read_foot
+XFOOT10 FOOT_EN FOOT10 VDD VSS read_foot
+XFOOT11 FOOT_EN FOOT11 VDD VSS read_foot
+XFOOT12 FOOT_EN FOOT12 VDD VSS read_foot
+XFOOT13 FOOT_EN FOOT13 VDD VSS read_foot
+XFOOT14 FOOT_EN FOOT14 VDD VSS read_foot
+XFOOT15 FOOT_EN FOOT15 VDD VSS read_foot
 
 * read sense, one per column
 XSENSE0 RBL0 PCH_B STROBE_RD SO0 Q0 VDD VSS rbl_sense
@@ -67,5 +86,6 @@ XWIRES
 + WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ FOOT0 FOOT1 FOOT2 FOOT3 FOOT4 FOOT5 FOOT6 FOOT7 FOOT8 FOOT9 FOOT10 FOOT11 FOOT12 FOOT13 FOOT14 FOOT15
 + RWL_REP RBL_REP STROBE STROBE_RD PCH_B WPCH_B WEN VSS wire_loads
 .ends bigstrobe

@@ -2,7 +2,7 @@
 .subckt row_decoder CLK A0 A1 A2 A3 RE WE CAL STROBE
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ RWL_REP PCH_B WPCH_B WEN BIAS_EN STROBE_RD VDD VSS
++ RWL_REP PCH_B WPCH_B WEN BIAS_EN STROBE_RD FOOT_EN VDD VSS
 
 * local gates
 .subckt dec_inv A Y VDD VSS wn=0.3u wp=0.6u
@@ -72,6 +72,9 @@ XACCB RE WE CAL ACC_B VDD VSS dec_nor3 wn=0.3u wp=1.2u $ static in phase B, sett
 XACC ACC_B BIAS_EN VDD VSS dec_inv wn=0.6u wp=1.2u $ drives the two bias-stack gates and the off switches
 XRDEN WLEN RE CAL_B RDEN_B VDD VSS dec_nand3 wn=2.4u wp=1.2u $ three series NMOS at 2.4 um for 16 NOR inputs, about 40 fF
 XWREN WLEN WE CAL_B WREN_B VDD VSS dec_nand3 wn=2.4u wp=1.2u $ same stage as RDEN_B, 16 wider NOR inputs
+
+* read foot enable
+XFOOT RDEN_B FOOT_EN VDD VSS dec_inv wn=0.6u wp=1.2u $ 16 read-foot inverters of 0.9 um and 45 um of wire, about 25 fF
 
 * write enable
 XWENB WLEN WE CAL_B WEN_B VDD VSS dec_nand3 wn=0.9u wp=0.6u $ drives one inverter

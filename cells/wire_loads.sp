@@ -7,14 +7,16 @@
 + WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ FOOT0 FOOT1 FOOT2 FOOT3 FOOT4 FOOT5 FOOT6 FOOT7 FOOT8 FOOT9 FOOT10 FOOT11 FOOT12 FOOT13 FOOT14 FOOT15
 + RWL_REP RBL_REP STROBE STROBE_RD PCH_B WPCH_B WEN VSS
 
 * column wires
 * 26 um of bitline over 16 cells plus 4 um to the sense and write blocks
-.subckt wire_column RBL WBL WBLB VSS
+.subckt wire_column RBL WBL WBLB FOOT VSS
 CRBL RBL VSS 6f
 CWBL WBL VSS 6f
 CWBLB WBLB VSS 6f
+CFOOT FOOT VSS 6f
 .ends wire_column
 
 * row wires
@@ -24,22 +26,22 @@ CRWL RWL VSS 9f
 CWWL WWL VSS 9f
 .ends wire_row
 
-XC0 RBL0 WBL0 WBLB0 VSS wire_column
-XC1 RBL1 WBL1 WBLB1 VSS wire_column
-XC2 RBL2 WBL2 WBLB2 VSS wire_column
-XC3 RBL3 WBL3 WBLB3 VSS wire_column
-XC4 RBL4 WBL4 WBLB4 VSS wire_column
-XC5 RBL5 WBL5 WBLB5 VSS wire_column
-XC6 RBL6 WBL6 WBLB6 VSS wire_column
-XC7 RBL7 WBL7 WBLB7 VSS wire_column
-XC8 RBL8 WBL8 WBLB8 VSS wire_column
-XC9 RBL9 WBL9 WBLB9 VSS wire_column
-XC10 RBL10 WBL10 WBLB10 VSS wire_column
-XC11 RBL11 WBL11 WBLB11 VSS wire_column
-XC12 RBL12 WBL12 WBLB12 VSS wire_column
-XC13 RBL13 WBL13 WBLB13 VSS wire_column
-XC14 RBL14 WBL14 WBLB14 VSS wire_column
-XC15 RBL15 WBL15 WBLB15 VSS wire_column
+XC0 RBL0 WBL0 WBLB0 FOOT0 VSS wire_column
+XC1 RBL1 WBL1 WBLB1 FOOT1 VSS wire_column
+XC2 RBL2 WBL2 WBLB2 FOOT2 VSS wire_column
+XC3 RBL3 WBL3 WBLB3 FOOT3 VSS wire_column
+XC4 RBL4 WBL4 WBLB4 FOOT4 VSS wire_column
+XC5 RBL5 WBL5 WBLB5 FOOT5 VSS wire_column
+XC6 RBL6 WBL6 WBLB6 FOOT6 VSS wire_column
+XC7 RBL7 WBL7 WBLB7 FOOT7 VSS wire_column
+XC8 RBL8 WBL8 WBLB8 FOOT8 VSS wire_column
+XC9 RBL9 WBL9 WBLB9 FOOT9 VSS wire_column
+XC10 RBL10 WBL10 WBLB10 FOOT10 VSS wire_column
+XC11 RBL11 WBL11 WBLB11 FOOT11 VSS wire_column
+XC12 RBL12 WBL12 WBLB12 FOOT12 VSS wire_column
+XC13 RBL13 WBL13 WBLB13 FOOT13 VSS wire_column
+XC14 RBL14 WBL14 WBLB14 FOOT14 VSS wire_column
+XC15 RBL15 WBL15 WBLB15 FOOT15 VSS wire_column
 
 XR0 RWL0 WWL0 VSS wire_row
 XR1 RWL1 WWL1 VSS wire_row

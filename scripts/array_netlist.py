@@ -12,6 +12,7 @@ def port_list():
         [f"WBL{column}" for column in range(COLUMNS)],
         [f"WBLB{column}" for column in range(COLUMNS)],
         [f"RBL{column}" for column in range(COLUMNS)],
+        [f"FOOT{column}" for column in range(COLUMNS)],
         ["VDD", "VSS"],
     ]
     return [port for group in groups for port in group]
@@ -32,7 +33,7 @@ def netlist():
         lines.append(f"* row {row}")
         for column in range(COLUMNS):
             lines.append(
-                f"x_r{row}_c{column} WWL{row} RWL{row} WBL{column} WBLB{column} RBL{column} VDD VSS bitcell8t"
+                f"x_r{row}_c{column} WWL{row} RWL{row} WBL{column} WBLB{column} RBL{column} FOOT{column} VDD VSS bitcell8t"
             )
     lines += ["", ".ends array16x16"]
     return "\n".join(lines) + "\n"
