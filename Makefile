@@ -3,9 +3,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: setup all tables array stimulus ctrl driver generated-check test macro clean
+.PHONY: setup all tables array stimulus ctrl driver generated-check test macro layout crossings clean
 
-all: tables array stimulus ctrl driver
+all: tables array stimulus ctrl driver layout
 
 # Python packages the project imports
 setup:
@@ -49,9 +49,16 @@ driver:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+layout:
+	$(PYTHON) layout/array.py
+
 # the main job: the typical macro run
 macro: setup all
-	signoff sim signoff/bigstrobe.toml macro --corner tt --schematic --at vdd=1.2 --at temp=27
+	signoff sim signoff/bigstrobe.toml macro --corner tt --at vdd=1.2 --at temp=27
+
+# each block's shortest bench at the crossings, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf $(BUILD)

@@ -91,7 +91,8 @@ let replica_ns = replica * 1e9
 * The search stops at the first code whose strobe follows the replica crossing, plus one.
 let code_estimate = ceil((replica - strobe4) / (strobe8 - strobe4) * 4 + 4) + 1
 let margin_ns = strobe8_ns - access_ns
-print tap_ns strobe8_ns replica_ns code_estimate margin_ns
+let replica_ratio = replica_ns / access_ns
+print tap_ns strobe8_ns replica_ns code_estimate margin_ns replica_ratio
 let timepoints = length(time)
 print timepoints
 .endc

@@ -80,12 +80,5 @@ XREPLICA RWL_REP PCH_B STROBE REP_Q RBL_REP VDD VSS replica_column
 XDELAY RWL_REP CODE0 CODE1 CODE2 CODE3 BIAS_EN PCH_B STROBE VDD VSS delay_line
 
 * estimated wires
-XWIRES
-+ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
-+ WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
-+ WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
-+ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ FOOT0 FOOT1 FOOT2 FOOT3 FOOT4 FOOT5 FOOT6 FOOT7 FOOT8 FOOT9 FOOT10 FOOT11 FOOT12 FOOT13 FOOT14 FOOT15
-+ RWL_REP RBL_REP STROBE STROBE_RD PCH_B WPCH_B WEN VSS wire_loads
+XWIRES RWL_REP STROBE STROBE_RD PCH_B WPCH_B WEN FOOT_EN VSS wire_loads
 .ends bigstrobe

@@ -160,6 +160,24 @@ XM20 M10 M11 CODE2 C2B M20 VDD VSS dl_mux2
 XM21 M12 M13 CODE2 C2B M21 VDD VSS dl_mux2
 XM30 M20 M21 CODE3 C3B TAP VDD VSS dl_mux2
 
+* estimated wires of the tap tree
+* About 5 um of Metal1 between neighbouring taps' muxes, doubling at each level.
+CM00 M00 VSS 1f
+CM01 M01 VSS 1f
+CM02 M02 VSS 1f
+CM03 M03 VSS 1f
+CM04 M04 VSS 1f
+CM05 M05 VSS 1f
+CM06 M06 VSS 1f
+CM07 M07 VSS 1f
+CM10 M10 VSS 2f
+CM11 M11 VSS 2f
+CM12 M12 VSS 2f
+CM13 M13 VSS 2f
+CM20 M20 VSS 3f
+CM21 M21 VSS 3f
+CTAP TAP VSS 1f
+
 * strobe latch
 * Set by the selected tap, reset only by precharge, so STROBE stays high once it has
 * risen even though it closes the wordline enable and so removes its own launch edge.
@@ -167,6 +185,12 @@ XTAPB TAP TAPB VDD VSS dl_inv
 XSET TAPB SET VDD VSS dl_inv wn=0.6u wp=1.2u $ sets the latch against its feedback NOR
 XLQ PCH LQB LQ VDD VSS dl_nor2
 XLQB SET LQ LQB VDD VSS dl_nor2 wn=0.6u wp=1.2u $ drives the strobe inverter, fanout about 4
+
+* estimated wires of the latch, a few um each
+CTAPB TAPB VSS 0.5f
+CSET SET VSS 0.5f
+CLQ LQ VSS 0.5f
+CLQB LQB VSS 1f
 
 * strobe driver
 * STROBE loads 17 flop clocks, the WLEN and read-strobe gates and wire, about 50 fF.

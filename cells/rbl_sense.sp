@@ -47,6 +47,16 @@ XSFN sf s2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XSHN sf clkb s1 VSS sg13_lv_nmos w=0.15u l=0.13u
 XSHP sf clk s1 VDD sg13_lv_pmos w=0.26u l=0.13u
 
+* estimated wires of the flop, a few um each
+CCLKB clkb VSS 1f
+CCLK clk VSS 1f
+CM1 m1 VSS 0.5f
+CM2 m2 VSS 0.5f
+CMF mf VSS 0.5f
+CS1 s1 VSS 0.5f
+CS2 s2 VSS 0.5f
+CSF sf VSS 0.5f
+
 * drive Q
 * 0.3u/0.52u: twice the minimum inverter for the 10 fF load on Q, STROBE to Q 590 ps at ss 0.9 V -40 C
 XQP Q s1 VDD VDD sg13_lv_pmos w=0.52u l=0.13u

@@ -1,4 +1,10 @@
 * bigstrobe replica read column
+
+* The replica sits beside the array at the column pitch, so its bitline wire equals an
+* array column's: 11.3 fF on RBL15 of the extracted array. The replica bench sets it
+* again from the extraction it runs on.
+.param replica_wire=11.3f
+
 .subckt replica_column RWL_REP PCH_B STROBE REP_Q RBL_REP VDD VSS
 
 * active read stacks
@@ -31,10 +37,17 @@ XD10 VDD VSS VDD VSS RBL_REP FOOT0 VDD VSS bitcell8t
 XD11 VDD VSS VDD VSS RBL_REP FOOT0 VDD VSS bitcell8t
 
 * dummy load
-* NMOS gate capacitance brings RBL_REP to about 6.8 nominal columns, so four stacks
-* discharge it about 1.7 times slower than one cell discharges its own column.
+* NMOS gate capacitance brings RBL_REP to about 16 nominal columns, so four stacks
+* discharge it about 4 times slower than one cell discharges its own column and the
+* calibrated code lands in the middle of its range (read bench, all five corners).
 XCL0 VSS RBL_REP VSS VSS sg13_lv_nmos w=4u l=2u
 XCL1 VSS RBL_REP VSS VSS sg13_lv_nmos w=4u l=2u
+XCL2 VSS RBL_REP VSS VSS sg13_lv_nmos w=4u l=2u
+XCL3 VSS RBL_REP VSS VSS sg13_lv_nmos w=4u l=2u
+XCL4 VSS RBL_REP VSS VSS sg13_lv_nmos w=4u l=2u
+
+* bitline wire
+CWIRE RBL_REP VSS {replica_wire}
 
 * replica sense and flop
 XSENSE RBL_REP PCH_B STROBE REP_SO REP_Q VDD VSS rbl_sense

@@ -81,7 +81,7 @@ XWENB WLEN WE CAL_B WEN_B VDD VSS dec_nand3 wn=0.9u wp=0.6u $ drives one inverte
 XWEN WEN_B WEN VDD VSS dec_inv wn=1.0u wp=2.0u $ 32 write-driver gates of 0.8 um and 10 fF of wire, about 45 fF
 
 * replica wordline
-* RWL_REP drives four replica RA gates, the delay-line input and about 15 fF of wire.
+* RWL_REP drives four replica RA gates and foot drivers, the delay-line input and about 34 fF of wire.
 XREPB WLEN ACC_B REP_B VDD VSS dec_nand2i
 XREP REP_B RWL_REP VDD VSS dec_inv wn=1.0u wp=2.0u $ RWL_REP leads RWL by 0.3 ns at ss, so the strobe never gains on the array
 
