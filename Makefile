@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: setup all tables array stimulus ctrl driver generated-check test macro layout crossings clean
+.PHONY: setup all tables array stimulus ctrl driver generated-check test rules macro layout crossings standin-clamp corners-standin clean
 
 all: tables array stimulus ctrl driver layout
 
@@ -49,6 +49,10 @@ driver:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# the project's own LU.b and wide-metal spacing check on the drawn array
+rules: layout
+	$(PYTHON) layout/rule_check.py $(BUILD)/layout/array16x16.gds
+
 layout:
 	$(PYTHON) layout/array.py
 
@@ -59,6 +63,16 @@ macro: setup all
 # each block's shortest bench at the crossings, outside CI
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# macro runs that stop on a NaN iterate, rerun with clamped PSP terminal voltages, outside CI
+standin-clamp: $(BUILD)/standin/psp_clamp.so
+
+$(BUILD)/standin/psp_clamp.so: scripts/psp_clamp.c
+	mkdir -p $(BUILD)/standin
+	gcc -O2 -Wall -Wextra -shared -fPIC -o $@ $< -ldl -lm
+
+corners-standin: all standin-clamp
+	$(PYTHON) scripts/corners_standin.py
 
 clean:
 	rm -rf $(BUILD)

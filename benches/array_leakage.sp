@@ -1,15 +1,18 @@
 bigstrobe array standby leakage per bit
 
-* cell supply, bitlines and read feet at VDD, wordlines low
+* cell supply, bitlines and read feet at VDD on sources of their own, wordlines low
 vsupply supply 0 {vdd}
+vwrite write_lines 0 {vdd}
+vread read_lines 0 {vdd}
+vfoot feet 0 {vdd}
 vground vss_array 0 0
 xarray
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply
-+ supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply
-+ supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply
-+ supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply
++ write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines
++ write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines write_lines
++ read_lines read_lines read_lines read_lines read_lines read_lines read_lines read_lines read_lines read_lines read_lines read_lines read_lines read_lines read_lines read_lines
++ feet feet feet feet feet feet feet feet feet feet feet feet feet feet feet feet
 + supply vss_array
 + array16x16
 
@@ -43,6 +46,10 @@ xarray
 * and its charging current reaches VSS, so the run is long and only its end is averaged.
 tran 20n 2u uic
 meas tran ground avg i(vground) from=1.6u to=2u
+meas tran cells avg i(vsupply) from=1.6u to=2u
+meas tran write avg i(vwrite) from=1.6u to=2u
+meas tran read avg i(vread) from=1.6u to=2u
+meas tran foot avg i(vfoot) from=1.6u to=2u
 meas tran q_first find v(xarray.x_r0_c0.q) at=2u
 meas tran q_middle find v(xarray.x_r7_c9.q) at=2u
 meas tran q_last find v(xarray.x_r15_c15.q) at=2u
@@ -51,6 +58,10 @@ alterparam data=1
 reset
 tran 20n 2u uic
 meas tran ground avg i(vground) from=1.6u to=2u
+meas tran cells avg i(vsupply) from=1.6u to=2u
+meas tran write avg i(vwrite) from=1.6u to=2u
+meas tran read avg i(vread) from=1.6u to=2u
+meas tran foot avg i(vfoot) from=1.6u to=2u
 meas tran q_first find v(xarray.x_r0_c0.q) at=2u
 meas tran q_middle find v(xarray.x_r7_c9.q) at=2u
 meas tran q_last find v(xarray.x_r15_c15.q) at=2u
@@ -67,6 +78,18 @@ if held_zeros and held_ones
   let per_bit_q1_na = ground / 256 * 1e9
   let per_bit_na = max(per_bit_q0_na, per_bit_q1_na)
   print per_bit_na per_bit_q0_na per_bit_q1_na
+
+  * split the current by the path it enters on, reported only
+  let cell_supply_q0_na = -tran1.cells / 256 * 1e9
+  let write_lines_q0_na = -tran1.write / 256 * 1e9
+  let read_lines_q0_na = -tran1.read / 256 * 1e9
+  let feet_q0_na = -tran1.foot / 256 * 1e9
+  let cell_supply_q1_na = -cells / 256 * 1e9
+  let write_lines_q1_na = -write / 256 * 1e9
+  let read_lines_q1_na = -read / 256 * 1e9
+  let feet_q1_na = -foot / 256 * 1e9
+  print cell_supply_q0_na write_lines_q0_na read_lines_q0_na feet_q0_na
+  print cell_supply_q1_na write_lines_q1_na read_lines_q1_na feet_q1_na
 else
   echo "array_leakage: the cells did not hold their data, q = $&tran1.q_first $&tran1.q_middle $&tran1.q_last then $&q_first $&q_middle $&q_last"
 end

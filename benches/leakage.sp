@@ -112,7 +112,9 @@ xmacro macro_clk macro_low macro_low macro_low macro_low macro_low macro_low mac
 .include $ROOT/tests/cases/read_state.sp
 
 .control
-tran 1n 190n
+* Skip the operating point, which fails at ss, 1.32 V, -40 C with 256 undecided latches;
+* the writes set every cell.
+tran 1n 190n uic
 
 * check that both data values were written
 meas tran q_first find v(xarray.x_r0_c0.q) at=90n

@@ -144,13 +144,17 @@ def pattern_start(rows, vdd, period_ns=50.0):
 
 
 def array_state(ones):
-    """.ic lines that start every cell at 0 but those at (row, column) in ones."""
-    lines = [f"* start state of the array, {len(ones)} cells storing 1"]
+    """.ic lines that start every cell at 0 but those at (row, column) in ones.
+
+    The names are those of the extracted array, which is flat, so a cell's q is
+    x_r0_c0_q inside it.
+    """
+    lines = [f"* start state of the extracted array, {len(ones)} cells storing 1"]
     for row in range(WORDS):
         for column in range(BITS):
             cell = f"xmacro.xarray.x_r{row}_c{column}"
             q, qb = ("{vdd}", "0") if (row, column) in ones else ("0", "{vdd}")
-            lines.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}")
+            lines.append(f".ic v({cell}_q)={q} v({cell}_qb)={qb}")
     return lines
 
 

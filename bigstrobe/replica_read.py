@@ -163,7 +163,10 @@ def deck(header, netlist, replica_wire, vdd, temp, calibrate, code=TAPS - 1):
 .include {root}/tests/cases/read_state.sp
 .ic v(xmacro.xsense15.s1)={{vdd}} v(xmacro.xsense15.m1)=0
 .ic v(xmacro.xdelay.lq)=0 v(xmacro.xdelay.lqb)={{vdd}}
-.option reltol=1e-3 gmin=1e-10
+
+* Keep the configuration's reltol: at 1e-3 the calibration access stopped on a NaN
+* iterate at ss and fs, 0.9 V.
+.option gmin=1e-10
 
 .control
 {control(calibrate)}
@@ -215,8 +218,11 @@ def run(folder, header, netlist_path, vdd, temp, calibrate_vdd, calibrate_temp):
 
     # read row 15 with that code
     read = simulate(folder, "read", deck(header, netlist_path, replica_wire, vdd, temp, False, code),
-                    ["t_launch", "t_strobe", "t_wordline", "t_sense", "q_one", "q_zero"])
-    lead = read["t_strobe"] - read["t_sense"]
+                    ["t_launch", "t_strobe", "t_wordline", "q_one", "q_zero"])
+
+    # A sense output that never rises is late by the whole window.
+    sense = read.get("t_sense", STOP_NS * 1e-9)
+    lead = read["t_strobe"] - sense
     errors = int(read["q_one"] < vdd / 2) + int(read["q_zero"] > vdd / 2)
     return {
         "code": code,
@@ -224,7 +230,7 @@ def run(folder, header, netlist_path, vdd, temp, calibrate_vdd, calibrate_temp):
         "replica_wire_ff": replica_wire * 1e15,
         "tap_ns": tap * 1e9,
         "replica_ns": (calibration["t_replica"] - calibration["t_launch"]) * 1e9,
-        "access_ns": (read["t_sense"] - read["t_wordline"]) * 1e9,
+        "access_ns": (sense - read["t_wordline"]) * 1e9,
         "so_lead_ns": lead * 1e9,
         "so_lead_taps": lead / tap,
         "read_errors": errors,

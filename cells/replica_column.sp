@@ -37,14 +37,13 @@ XD10 VDD VSS VDD VSS RBL_REP FOOT0 VDD VSS bitcell8t
 XD11 VDD VSS VDD VSS RBL_REP FOOT0 VDD VSS bitcell8t
 
 * dummy load
-* NMOS gate capacitance brings RBL_REP to about 16 nominal columns, so four stacks
-* discharge it about 4 times slower than one cell discharges its own column and the
+* NMOS gate capacitance brings RBL_REP to about 13 nominal columns, so four stacks
+* discharge it about 3.4 times slower than one cell discharges its own column and the
 * calibrated code lands in the middle of its range (read bench, all five corners).
 XCL0 VSS RBL_REP VSS VSS sg13_lv_nmos w=4u l=2u
 XCL1 VSS RBL_REP VSS VSS sg13_lv_nmos w=4u l=2u
 XCL2 VSS RBL_REP VSS VSS sg13_lv_nmos w=4u l=2u
 XCL3 VSS RBL_REP VSS VSS sg13_lv_nmos w=4u l=2u
-XCL4 VSS RBL_REP VSS VSS sg13_lv_nmos w=4u l=2u
 
 * bitline wire
 CWIRE RBL_REP VSS {replica_wire}

@@ -122,14 +122,16 @@ Second review of the plan
      - The calibrated strobe is never checked against the extracted read bitline, so a
        heavier real column eats the whole mismatch allowance.
      - high
-     - None yet. The replica load must follow the extracted column.
-     - Not built yet (``read_replica_extracted`` in ``signoff/pending``).
+     - The replica's bitline wire is set from the extracted array's RBL15 (11.3 fF), and
+       the replica bench calibrates its own code against it before reading row 15.
+     - Rows ``read_replica_extracted``, ``read_replica_q`` (five corners) and
+       ``read_replica_mismatch`` (30 samples at ss), replica bench.
    * - S3
      - A code found at 0.9 V may be too early at 1.32 V, because the bias stack's drain
        sits one PMOS gate-source drop below VDD.
      - medium
-     - None yet.
-     - Not built yet (``drift_reads`` in ``signoff/pending``).
+     - None needed if the reads pass: the tap current is mirrored from a read stack.
+     - Rows ``drift_reads_cold`` and ``drift_reads_hot`` at ss and ff, drift bench.
    * - S4
      - With only RE, WE and A, the decoder cannot tell a replica access from idle, so
        calibration makes no access and judges a stale REP_Q.
@@ -137,3 +139,50 @@ Second review of the plan
      - ctrl drives ``cal_q``, and the decoder's ``CAL`` input enables RWL_REP, BIAS_EN and
        the strobe while blocking every RWL, WWL and WEN.
      - Macro bench: ``cal_clocks`` and ``strobe_once`` during calibration.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Macro runs stop with "timestep too small". A Newton iterate jumps to kilovolts on a
+       small node (the replica flop's inverted clock, 3.06 kV at 451.55 ns at tt, 1.2 V,
+       27 C on the extracted array), the kit's PSP model has no voltage limiting, and
+       ngspice retries every smaller step from that iterate until it turns NaN.
+     - high
+     - Wire estimates on the tap tree, strobe latch and flop nodes, and the leakage bench
+       started with ``uic``. The stops move with small netlist changes but do not go (Design
+       failures, "Macro stops at 0.9 V, -40 C" and "NaN iterates after the read foot").
+       The points that still stop stand in ``signoff/pending`` as ``tool:`` rows, and
+       ``make corners-standin`` reruns them with clamped PSP terminal voltages.
+     - Macro bench, every point (CI run); ``make corners-standin``.
+   * - T2
+     - The plan gave a macro run 6 minutes of CPU. Measured runs cost about 15 to 20, so
+       22 macro runs need about an hour of an eight-core machine.
+     - high
+     - CI runs eight simulations at once (throughput in Design failures, "Time of the
+       whole sign-off"). No transistor cut pays: the array holds 2,048 of the macro's
+       3,524 transistors.
+     - ``.ci/run`` prints its wall time.
+   * - T3
+     - The calibrated code landed at 1 or 2 at every point, so the search could never move
+       down and the margin tap was half of the adjustable strobe.
+     - medium
+     - The replica's dummy load grew so that the replica is about four times slower than a
+       column (Design failures, "Calibrated code at the bottom of its range").
+     - Read bench ``code_estimate``, replica bench ``code``, macro bench ``code`` (README).
+   * - T4
+     - Standby leakage was 1.457 nA per bit against 1.5 nA on the schematic, a 3% margin
+       before layout.
+     - high
+     - Per-column read foot held at VDD outside reads (``cells/read_foot.sp``).
+     - Leakage bench, ``standby_leakage`` on the extracted array; array bench
+       ``standby_leakage_array``.

@@ -407,3 +407,92 @@ Cause
 Fix
    The macro and power decks measure READY from the first clock edge on, and the pattern
    start is taken from that edge on too, with a test of a record that starts high.
+
+Standby leakage margin
+----------------------
+
+Symptom
+   Standby leakage was 1.457 nA per bit against the limit of 1.5 nA on the schematic
+   at ff, 1.32 V, 85 C (CI run on 87eb387), a margin of 3% before any layout.
+Cause
+   About 0.43 nA of it was the read-access device of every cell storing 1 leaking from
+   the precharged read bitline into a read stack whose driver was on.
+Fix
+   Each column now has a read foot (``cells/read_foot.sp``), an inverter that holds the
+   read drivers' sources at VDD outside reads and pulls them low while ``FOOT_EN`` (the
+   read wordline enable, from ``row_decoder``) is high. The replica's four read stacks
+   have one foot driver each on ``RWL_REP``. With it the leakage bench gave 1.156 nA per
+   bit on the schematic and 1.124 nA on the extracted array (``signoff sim`` of the
+   leakage bench at ff, 1.32 V, 85 C). The split by path is in the README.
+
+Calibrated code at the bottom of its range
+------------------------------------------
+
+Symptom
+   The search ended at code 1 or 2 at every point (3 at sf, 0.9 V, -40 C), and at
+   typical the strobe rose 1.49 ns after CLK fell (CI run on 87eb387). The code could
+   never move down, and the one tap of margin was half of the adjustable strobe.
+Cause
+   The replica's crossing lay within about one tap of the delay line's fixed path. The
+   read bench at tt, 1.2 V put the replica crossing at 0.968 ns after RWL_REP and the
+   strobe of code 0 at 0.937 ns.
+Fix
+   The replica's dummy load grew from two to five NMOS gates of 4/2 um, so the replica is
+   about four times slower than a column. The read bench then estimated code 6 at tt,
+   7 at ss, 9 at sf, both 0.9 V, -40 C, 5 at fs, 0.9 V, 85 C and 6 at ff, 1.32 V, 85 C,
+   with the replica 3.4 to 3.9 times slower than row 15 of column 15 (``signoff sim`` of
+   the read bench, schematic, four loads). With five loads the replica bench calibrated
+   to code 7 at tt on the extracted array, and the crossings run estimated code 7 at all
+   five of its points.
+
+Leakage bench at ss, 1.32 V, -40 C
+----------------------------------
+
+Symptom
+   The leakage bench found no operating point at ss, 1.32 V, -40 C: dynamic and true gmin
+   stepping failed and source stepping ran into the 30-minute limit (``make crossings``).
+Cause
+   The bench was the only one that solved an operating point of 256 undecided latches.
+Fix
+   The bench starts with ``uic`` and lets its writes set every cell. It then gave
+   0.022 nA per bit at that point and 1.124 nA at ff, 1.32 V, 85 C.
+
+NaN iterates after the read foot
+--------------------------------
+
+Symptom
+   After the read foot, the calibration change and the tap-tree and flop wire estimates,
+   the typical macro run on the schematic stopped at 0.8525 us, and the runs at tt, ss
+   and sf, 0.9 V, -40 C and tt, 0.8 V stopped between 0.65 and 1.01 us (``signoff sim``
+   of the macro, schematic). On the extracted array the typical run stopped at 0.4514 us,
+   during a calibration access. The replica bench's calibration access, 55 ns long,
+   stopped at ss and fs, 0.9 V, at ``reltol=1e-3``.
+Cause
+   A watch library preloaded into ngspice (``scripts/psp_clamp.c`` with ``PSP_WATCH``)
+   recorded each Newton pass's wildest PSP terminal voltage in the extracted typical run.
+   Large iterates are common and usually converge (up to 59 V at 402 ns). At 451.55 ns,
+   after passes within 5 V, one update put the inverted clock of the replica flop at
+   3.06 kV. It then fell by about 50 V a pass, the step was cut and retried from that
+   iterate, the wordline enable's series node and the replica wordline NAND went to
+   1e19 V, and the iterate turned NaN. The kit's PSP has no voltage limiting, and ngspice
+   starts each retry from the last iterate, so no retry recovers.
+Fix
+   Attempts on the extracted typical run (plain ngspice runs of the deck that ``signoff
+   sim`` wrote, each changed in one place):
+
+   1. Wire estimates of 0.5 to 3 fF on the tap tree, the strobe latch and the flops'
+      clock and pass-gate nodes: the schematic runs above stopped as listed. Without
+      them the extracted run stopped at 1.05 us.
+   2. ``cshunt=1e-15``, a femtofarad on every node: stopped at 3.30 us.
+   3. The flops' clock nodes at 3 fF: stopped at 1.95 us. Replica loads of 4.5 and 6
+      gates: stopped at 0.8525 and 0.803 us. Loads of 2 gates (code 1) and of 4 gates
+      (code 5) ran to the end.
+
+   None removes the cause: each moves the stop. The design keeps four load gates, whose
+   typical run ended with 0 errors in 512 bits at code 5 after 8 calibration clocks
+   (7,859 timepoints, 1,366 s of CPU). The replica and drift benches keep the
+   configuration's ``reltol=1e-4``, with which the same calibration access ended at ss
+   in three netlist variants that had stopped at ``1e-3`` (137 s each). Macro points that
+   still stop stand in ``signoff/pending`` as ``tool:`` rows, and ``make corners-standin``
+   reruns them on the deck that signoff writes, with the PSP terminal voltages clamped to
+   -1 to 2.5 V during Newton (a clamped iterate counts as not converged).

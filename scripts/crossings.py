@@ -310,7 +310,7 @@ def judge(run, outcome, rows):
 
 def simulate(run):
     command = [
-        "signoff", "sim", CONFIG, run.bench, "--corner", run.corner, "--schematic", "--samples", "0",
+        "signoff", "sim", CONFIG, run.bench, "--corner", run.corner, "--samples", "0",
         "--at", f"vdd={run.vdd:g}", "--at", f"temp={run.temp:g}", "--out", str(run.folder),
     ]
     try:
@@ -411,8 +411,8 @@ def table_text(lines, corners=(), crossings=CROSSINGS):
         "---------------------",
         "",
         "You run every crossing with ``make crossings``. It builds ``make all`` first, then runs",
-        "each block's shortest bench once at each point, on the schematic and with one nominal",
-        "sample, two runs at a time. Each run has its own folder under ``build/crossings``. The",
+        "each block's shortest bench once at each point, with the extracted array and one",
+        "nominal sample, two runs at a time. Each run has its own folder under ``build/crossings``. The",
         "leakage bench takes about 5 minutes a run, so it runs at the fast, hot, low-supply point",
         "and the slow, cold, high-supply point only.",
         "",
