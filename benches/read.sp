@@ -61,10 +61,9 @@ cq15 Q15 0 10f
 * strobe latch starts reset
 .ic v(xmacro.xdelay.lq)=0 v(xmacro.xdelay.lqb)={vdd}
 
-* Functional run at the default reltol. gmin 1e-10 keeps Newton converging when the strobe
-* latch sets during a write at 0.9 V, -40 C, where the run otherwise stopped with a time
-* step too small.
-.option reltol=1e-3 gmin=1e-10
+* Keep the configuration's reltol: at 1e-3 the run stopped on a NaN iterate at ss, 0.9 V,
+* 85 C. gmin 1e-10 as in the macro deck.
+.option gmin=1e-10
 
 .control
 save v(CLK) v(HALF) v(Q15) v(xmacro.rwl15) v(xmacro.so15) v(xmacro.strobe) v(xmacro.rwl_rep)

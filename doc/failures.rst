@@ -496,3 +496,22 @@ Fix
    still stop stand in ``signoff/pending`` as ``tool:`` rows, and ``make corners-standin``
    reruns them on the deck that signoff writes, with the PSP terminal voltages clamped to
    -1 to 2.5 V during Newton (a clamped iterate counts as not converged).
+
+Throughput of parallel runs
+---------------------------
+
+Symptom
+   ``.ci/run`` ran six simulations at once on the eight-core machine, from an earlier
+   measurement on another machine of the same kind that had found six faster than eight.
+Cause
+   The choice had not been measured on the machine that runs CI.
+Fix
+   Benchmark, not a timed test: copies of the typical macro deck that ``signoff sim``
+   wrote (extracted array), cut to its first 0.40 us, were started together with nothing
+   else running. Four copies took 86.0 to 87.5 s of CPU each in 87.8 s, eight copies
+   88.6 to 92.0 s each in 92.3 s, and six copies beside two other macro runs 88.3 to
+   91.1 s each in 91.6 s. Eight at once finish 1.9 times the work of four and 1.3 times
+   that of six in the same wall time, so ``.ci/run`` now gives ``signoff run`` one
+   simulation per core. The same window cost 77.8 s of CPU with the schematic array and
+   its wire estimates and 91.1 s with the extracted array, run side by side (599 against
+   619 timepoints, 3,481 against 3,610 iterations): extraction adds about 17%.

@@ -86,7 +86,7 @@ typedef struct {
 } Handle;
 static unsigned long eval_count;
 
-/* clamp, evaluate, restore */
+/* clamp, then evaluate */
 static uint32_t clamped_eval(void *handle, void *inst, void *model, SimInfo *info)
 {
     uint32_t *mapping = (uint32_t *)((char *)inst + mapping_offset);
@@ -103,7 +103,7 @@ static uint32_t clamped_eval(void *handle, void *inst, void *model, SimInfo *inf
         if (inst == first_instance && !watch_frozen) {
             if (pass_worst >= watch_level) {
                 char *line = ring[watch_lines++ % RING];
-                snprintf(line, LINE, "psp_watch: t=%.9e worst %.4g V in %s", pass_time, pass_worst, pass_name);
+                snprintf(line, LINE, "psp_watch: t=%.9e worst %.4g V in %.140s", pass_time, pass_worst, pass_name);
             }
             pass_worst = 0.0;
         }
@@ -134,12 +134,10 @@ static uint32_t clamped_eval(void *handle, void *inst, void *model, SimInfo *inf
         }
     }
 
+    /* The clamped value stays in the solution, so the linearised load agrees with the
+     * evaluation and every later device on that node sees it too. */
     uint32_t flags = model_eval(handle, inst, model, info);
     eval_count++;
-
-    /* Restore in reverse, so that a node shared by two terminals gets its first value. */
-    for (uint32_t i = terminals; i-- > 0;)
-        info->prev_solve[mapping[i]] = saved[i];
 
     if (clamped) {
         clamp_count++;

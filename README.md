@@ -4,7 +4,9 @@ bigstrobe is a 16-word by 16-bit synchronous SRAM macro on IHP SG13G2, built fro
 devices only. Each bit is an 8T cell: a 6T write port and a separate read stack (a
 read-access NMOS on the read wordline and a read-driver NMOS whose gate is the storage
 node), so a read never disturbs the stored value and read SNM equals hold SNM. Reads are
-single-ended on one read bitline per column. The sense strobe comes from a 16-tap
+single-ended on one read bitline per column. The read drivers' sources sit on a read foot
+per column, which is held at VDD outside reads, so a precharged read bitline does not leak
+into the cells. The sense strobe comes from a 16-tap
 current-starved delay line. At start-up a state machine steps the delay code until a
 replica read bitline discharges before the strobe, then adds one tap of margin, so the
 macro times its own reads from 0.9 to 1.32 V and -40 to 85 C.
@@ -32,6 +34,7 @@ macro times its own reads from 0.9 to 1.32 V and -40 to 85 C.
  +------------v-------------------------------------------+
  | rbl_sense x16: precharge, keeper, skewed inverter,     |
  | flop on STROBE_RD, output buffer          -> Q[15:0]   |
+ | read_foot x16: FOOT low while FOOT_EN is high          |
  +--------------------------------------------------------+
 ```
 
@@ -40,7 +43,7 @@ macro times its own reads from 0.9 to 1.32 V and -40 to 85 C.
 | phase | CLK | what happens |
 |---|---|---|
 | A | high | ctrl registers the pins. Wordlines are low, every bitline and the replica bitline are precharged, the delay line is cleared and its bias settles when the cycle has an access. |
-| B | low | Precharge ends and WLEN opens the selected read or write wordline together with the replica wordline. The replica wave runs to the selected tap and sets the strobe latch. STROBE clocks the replica flop, STROBE_RD clocks the data flops on a read, and both close WLEN. |
+| B | low | Precharge ends and WLEN opens the selected read or write wordline together with the replica wordline. On a read, FOOT_EN pulls every column's read foot low. The replica wave runs to the selected tap and sets the strobe latch. STROBE clocks the replica flop, STROBE_RD clocks the data flops on a read, and both close WLEN. |
 | next rise | | The strobe latch clears with the precharge. Q holds until the next read. |
 
 After RST_N is released, ctrl issues one replica access a cycle with `cal_q` high and no
@@ -76,34 +79,76 @@ READY record and checks all 512 read bits 1 ns before each following rising edge
 ## Results
 
 Each figure names the run that made it. "CI run" is the `signoff run
-signoff/bigstrobe.toml` inside `bash .ci/run` on a clean clone of commit 87eb387. Every
-figure below is from the schematic with estimated wire loads. No array layout exists yet,
-so nothing is extracted, and no model exists yet.
+signoff/bigstrobe.toml` inside `bash .ci/run` on a clean clone, which simulates the
+extracted array in every bench that holds it. "Design run" is a `signoff sim` of one bench
+at one point on the same netlist. No model exists yet.
 
 | row | limit | figure | run | source |
 |---|---|---|---|---|
-| calibration_clocks | <= 64 clocks | 5 clocks (code 2) | CI run, macro bench, tt | schematic |
-| pattern_typical | 0 errors | 0 of 512 bits | CI run, macro bench, tt | schematic |
-| hold_snm | >= 100 mV | 301.0 mV (smallest of 300 samples: ff, 0.9 V, 85 C) | CI run, cell bench, 30 samples, 5 corners, -40 and 85 C | schematic |
-| write_margin | >= 100 mV | 176.6 mV (smallest of 300 samples: ss, 0.9 V, -40 C) | CI run, cell bench, same runs | schematic |
-| read_access | <= 10 ns | 1.34 ns on the schematic; the row asks for the extracted array | CI run, read bench, ss, 0.9 V, -40 C | schematic (extracted required) |
-| standby_leakage | <= 1.5 nA/bit | 1.457 nA per bit on the schematic; the row asks for the extracted array | CI run, leakage bench, ff, 1.32 V, 85 C | schematic (extracted required) |
-| power | <= 300 uW | 145.5 uW | CI run, power bench, tt | schematic |
-| trip_offset_sigma | reported | 6.8 mV at tt, at most 9.2 mV (ss) | CI run, trip bench, 30 samples, 5 corners | schematic |
-| pattern_corners | 0 errors | 0 of 512 bits at 11 of 20 points; the other 9 runs stop without a figure (`signoff/pending`) | CI run, macro bench, 5 corners, 0.9 and 1.32 V, -40 and 85 C | schematic |
-| pattern_0v8 | 0 errors (stretch) | no figure: the run stops at 2.379 us | CI run, macro bench, tt, 0.8 V | schematic |
-| strobe_once (own) | 0 cycles | 0 at tt and at the 11 corner points whose runs end | CI run, macro bench | schematic |
-| unselected_wordline (own) | <= 10% of VDD | 2.49% at tt, at most 2.79% at the corner points whose runs end, from the first clock edge | CI run, macro bench | schematic |
+| calibration_clocks | <= 64 clocks | 8 clocks (code 5) | design run, macro deck, tt (plain ngspice run of the deck that signoff wrote) | extracted |
+| pattern_typical | 0 errors | 0 of 512 bits | same run | extracted |
+| read_access | <= 10 ns | 2.04 ns | design run, read bench, ss, 0.9 V, -40 C | extracted |
+| standby_leakage | <= 1.5 nA/bit | 1.124 nA per bit | design run, leakage bench, ff, 1.32 V, 85 C | extracted |
+| standby_leakage_array | <= 1.5 nA/bit | 1.013 nA per bit | design run, array bench, ff, 1.32 V, 85 C | extracted |
+| power | <= 300 uW | 177.5 uW | design run, power bench, tt | extracted |
+| read_replica_extracted (own) | >= 1 tap | 6.6 taps (fs) to 8.7 taps (ss, sf), code 4 to 7 | design runs, replica bench, five corners | extracted |
+| read_replica_mismatch (own) | >= 1 tap | 7.02 taps (5.36 ns), smallest of 30 samples, code 5 to 8 | design run, replica bench, ss, 30 samples | extracted |
+| drift_reads_cold, drift_reads_hot (own) | 0 errors | 0 at ss and ff, both ways | design run, drift bench | extracted |
 
-The typical macro run (CI run, tt, 1.2 V, 27 C, six runs sharing the machine) took 6,768
-timepoints, within the budget of 9,000, and 46,475 iterations in 1,538 s of CPU, 4.3
-times the budget of 6 minutes. The whole CI run took 5,469 s, over its limit of 60
-minutes, and it was that short only because 9 of the 22 macro runs stopped early. The
-causes and the attempts are in "Design failures", sections "Macro run time", "Macro run
-time with the pattern driver", "Cost of a transistor evaluation" and "Time of the whole
-sign-off".
+The typical macro run above took 7,859 timepoints and 1,366 s of CPU with five other runs
+sharing the machine.
 
 Rows still open, with their figures and reasons, are listed in `signoff/pending`.
+
+## Array layout
+
+`layout/array.py` draws bitcell8t with gdstk under the kit's logic rules and steps it 16
+by 16, with odd rows mirrored to share the supply rails. The cell is 5.06 um by 2.45 um
+and the array 80.96 um by 39.20 um. Every cell ties the substrate under its VSS rail and
+the N-well under its VDD rail. Wordlines run on Metal2 and bitlines and read feet on
+Metal3, and every port is labelled in the top cell. `make layout` writes
+`build/layout/array16x16.gds`, which is never committed. `signoff/array.toml` checks it
+with the kit's KLayout DRC deck and with LVS, and every bench that holds the array
+simulates its extracted netlist (capacitance only).
+
+![bit cell](doc/array_cell.png)
+
+![array](doc/array16x16.png)
+
+| net | wire, extracted | budget with devices |
+|---|---|---|
+| RBL | 11.3 fF | 20 fF |
+| WBL | 13.4 fF | 20 fF |
+| WBLB | 10.3 fF | 20 fF |
+| RWL | 18.0 fF | 25 fF |
+| WWL | 27.8 fF | 40 fF |
+| FOOT | 14.9 fF | |
+
+The figures are sums of the coupling capacitors on the worst net of each kind in the
+extracted netlist that `signoff extract signoff/array.toml` writes
+(`build/extracted/array16x16.spice`). The device load of 16 cells comes on top.
+The replica column sits beside the array at the same pitch, so its bitline wire is the
+extracted RBL15 (11.3 fF). The replica bench reads that figure from the extraction it
+simulates.
+
+`make rules` runs the project's own check of two of the kit's rules on the same GDS:
+latch-up tie distance (LU.b, every part of an N+ area outside a well within 20 um of a
+substrate tie, measured as a true distance) and the wide-line spacing rules of Metal1 to
+Metal5 and TopMetal2. CI runs it before the sign-off.
+
+## Standby leakage
+
+The split below comes from the array bench (`benches/array_leakage.sp`, extracted array,
+ff, 1.32 V, 85 C, every cell at 0), which holds each group of lines on a source of its
+own, and from the leakage bench for the foot drivers.
+
+| path | per bit |
+|---|---|
+| cell supply (latch pull-ups and pull-downs) | 0.586 nA |
+| write bitlines (pass gates) | 0.426 nA |
+| read bitlines (read-access devices) | 0.004 nA |
+| read feet | 0.004 nA |
+| foot drivers (read_foot, off NMOS) | 0.065 nA |
 
 ## Getting started
 
@@ -120,23 +165,30 @@ make setup
 make all
 ```
 
-Run the main job, the typical macro bench (calibration, checkerboard and complement). It
-installs and builds what it needs first. The typical run took 1,538 s of CPU in the CI
-run, with six runs sharing the machine:
+Run the main job, the typical macro bench (calibration, checkerboard and complement), on
+the extracted array. It installs and builds what it needs first:
 
 ```
 make macro
 ```
 
-Run the tests, which also install the Python packages they import:
+Run the tests, which also install the Python packages they import, and the project's own
+layout rule check:
 
 ```
 make test
+make rules
 ```
 
 The whole check, as CI runs it, is `bash .ci/run`. It installs what it uses, builds,
-runs the tests, then `signoff run signoff/bigstrobe.toml` on three quarters of the cores
-above four (`-j 6` on eight), and prints the pending list and its own wall time.
+runs the tests and the rule check, then `signoff run` on each configuration in `signoff/`
+with one simulation per core, and prints the pending list and its own wall time.
+
+Two more runs stay outside CI, because they are long. `make crossings` runs each block's
+shortest bench at the crossings of process, supply and temperature and writes
+`doc/crossings.rst`. `make corners-standin` reruns the macro points whose runs stop on a
+NaN iterate, with the PSP terminal voltages clamped during Newton, and writes
+`doc/corners_standin.rst`.
 
 ## Layout of the tree
 
@@ -144,8 +196,10 @@ above four (`-j 6` on eight), and prints the pending list and its own wall time.
 |---|---|
 | cells/ | one SPICE subcircuit a block; `array16x16.sp` is typed out by `scripts/array_netlist.py` |
 | benches/ | ngspice decks named as the sign-off rows name them, the ctrl co-simulation wrappers, and the macro bench's pattern driver (`pattern_driver.sv`, run with ctrl in one Icarus image) |
+| layout/ | `array.py`, which draws the array, and `rule_check.py`, the own LU.b and wide-metal check |
 | rtl/ | `bigstrobe_ctrl.sv` |
-| bigstrobe/ | sizing tables, cell sizing sweep, SNM and write-margin measurements, pattern and macro figures |
-| tests/ | pytest tests; `tests/cases/` holds the generated stimulus and test inputs |
-| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| doc/ | design review and design failures |
+| bigstrobe/ | sizing tables, cell sizing sweep, SNM and write-margin measurements, pattern and macro figures, the replica and drift bench |
+| scripts/ | the array netlist writer, the crossings run and the stand-in run with its clamp library (`psp_clamp.c`) |
+| tests/ | pytest tests; `tests/cases/` holds the generated stimulus and test inputs, `tests/faults/` the planted faults |
+| signoff/ | the sign-off configurations, the locked limits copies and the pending list |
+| doc/ | design review, design failures, crossings and stand-in tables, layout pictures |
