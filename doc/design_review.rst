@@ -24,32 +24,33 @@ Review of the plan
      - high
      - Bias from a replica read stack (RA on RD) under one PMOS diode, mirrored into an
        NMOS diode, one gate-source drop per branch, no resistor (``cells/delay_line.sp``).
-     - Read bench prints ``tap_ns`` and ``code_estimate``. At ss, 0.9 V, -40 C the tap is
-       0.72 ns and the estimated code 2 (plain ngspice run of ``benches/read.sp``). The
-       code must lie in 1 to 13 at every corner: in the ``signoff run`` in CI the macro
-       calibrated to code 2 at every point but sf, 0.9 V, -40 C (code 3) and ff, 1.32 V,
-       -40 C (no start), so inside the range but at its bottom.
+     - Read bench prints ``tap_ns`` and ``code_estimate``, and the replica bench the code it
+       calibrates. The code must lie in 3 to 13 at every corner: the replica bench
+       calibrated to codes 4 to 7 at the five corners and 5 to 8 over 30 samples at ss,
+       0.9 V, -40 C (design runs on the extracted array, README).
    * - R2
      - A replica 1.25 times slower than a column covers about 2 sigma of read current.
      - high
      - Four active replica stacks on a replica bitline loaded by twelve leaking idle
        ports and NMOS gate load (``cells/replica_column.sp``), then one tap of margin.
-     - Read bench prints ``replica_ns`` against ``access_ns``. The load is not yet set
-       from a mismatch run, and the strobe margin in sigma waits for the model.
+     - Read bench prints ``replica_ratio`` (3.3 to 3.6 at the five corners). The replica
+       bench's smallest SO-to-STROBE lead over 30 samples at ss, 0.9 V, -40 C was 7.0 taps
+       (row ``read_replica_mismatch``). The strobe margin in sigma waits for the model.
    * - R3
      - An all-minimum cell leaks 1.0 to 1.5 nA at ff, 1.32 V, 85 C, and a longer L
        leaks more.
      - high
      - Every leaking device sized from the off-current sweep of ``bigstrobe/cell_sizing.py``
        (NMOS at W = 0.20 um, PU at L = 0.50 um).
-     - Leakage bench, both data values. The extracted array waits for the layout.
+     - Leakage bench, both data values, on the extracted array: 1.124 nA per bit at ff,
+       1.32 V, 85 C (design run, README).
    * - R4
      - An always-on bias of up to 20 uA costs 78 nA per bit in standby.
      - high
      - ``BIAS_EN`` is high only in cycles with an access, and pulls both bias nodes to
        their off rails otherwise.
-     - Read bench starts from the bias off. The macro's standby VDD current in the
-       leakage bench is not built yet.
+     - Read bench starts from the bias off. The leakage bench prints the macro core's
+       standby VDD current, 1,085 nA at ff, 1.32 V, 85 C with the clock high (design run).
    * - R5
      - After reset ctrl judges a REP_Q left over from power-up or an earlier read.
      - high

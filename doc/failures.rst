@@ -515,3 +515,22 @@ Fix
    simulation per core. The same window cost 77.8 s of CPU with the schematic array and
    its wire estimates and 91.1 s with the extracted array, run side by side (599 against
    619 timepoints, 3,481 against 3,610 iterations): extraction adds about 17%.
+
+Time of the sign-off with the extracted array
+---------------------------------------------
+
+Symptom
+   ``bash .ci/run`` on a clean clone of ecaaae5 took 5,638 s, over the aim of 60 minutes
+   and the limit of 90.
+Cause
+   Four to seven stand-in runs of ``make corners-standin`` shared the eight cores with
+   the sign-off's eight simulations for its last 80 minutes, so every run went about
+   1.5 times slower. The sign-off itself held the typical macro run and four whole
+   corner runs (1,555 to 2,247 s of CPU each under that load), 16 corner runs and the
+   0.8 V run that stopped after 62 to 1,389 s, the power run, 35 replica runs of about
+   280 s each at the configuration's ``reltol`` (30 of them the mismatch samples) and
+   the fault's five replica runs.
+Fix
+   Not measured alone yet. The next CI run is made with nothing else on the machine.
+   Should every macro run end, the 22 runs would cost 1,100 to 1,400 s of CPU each, 50
+   to 65 minutes of eight cores on their own.

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,10 +15,22 @@ CLAMP = ROOT / "build/standin/psp_clamp.so"
 
 # Points whose macro runs stop in the sign-off on a NaN iterate: (corner, vdd, temp).
 POINTS = [
-    ("tt", 1.2, 27.0),
-    ("tt", 0.9, -40.0),
-    ("ss", 0.9, -40.0),
+    ("ff", 0.9, -40.0),
+    ("fs", 0.9, -40.0),
+    ("fs", 1.32, -40.0),
+    ("fs", 0.9, 85.0),
+    ("fs", 1.32, 85.0),
     ("sf", 0.9, -40.0),
+    ("sf", 1.32, -40.0),
+    ("sf", 0.9, 85.0),
+    ("sf", 1.32, 85.0),
+    ("ss", 0.9, -40.0),
+    ("ss", 1.32, -40.0),
+    ("ss", 0.9, 85.0),
+    ("ss", 1.32, 85.0),
+    ("tt", 0.9, -40.0),
+    ("tt", 1.32, -40.0),
+    ("tt", 0.9, 85.0),
     ("tt", 0.8, 27.0),
 ]
 
@@ -36,6 +49,18 @@ def figures(text):
             values[name] = float(value)
     values["ended"] = "Timestep too small" not in text and "errors" in values
     return values
+
+
+def logged_point(corner, vdd, temp):
+    """Figures of a point from the log that an earlier stand-in run left."""
+    name = point_name(corner, vdd, temp)
+    path = ROOT / "build/standin" / f"{name}.log"
+    if not path.exists():
+        return name, {"ended": False, "clamped": "not run yet"}
+    text = path.read_text(errors="replace")
+    values = figures(text)
+    values["clamped"] = " ".join(re.findall(r"psp_clamp: (\d+ of \d+) evaluations clamped", text)[-1:])
+    return name, values
 
 
 def run_point(corner, vdd, temp, parallel_note):
@@ -73,11 +98,14 @@ def table(rows):
         "     - Clamped evaluations",
     ]
     for name, values in rows:
+        missing = values.get("clamped") == "not run yet"
+        ended = "yes" if values["ended"] else "not run yet" if missing else "no"
+
         def cell(key, form="{:g}"):
             return form.format(values[key]) if key in values else "no figure"
         lines += [
             f"   * - {name}",
-            f"     - {'yes' if values['ended'] else 'no'}",
+            f"     - {ended}",
             f"     - {cell('errors')}",
             f"     - {cell('code')}",
             f"     - {cell('cal_clocks')}",
@@ -90,7 +118,10 @@ def table(rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("points", nargs="*", help="corner:vdd:temp, in place of the list above")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--table-only", action="store_true",
+                        help="tabulate the logs of earlier stand-in runs without running")
     parser.add_argument("--out", default=str(ROOT / "doc/corners_standin.rst"))
     args = parser.parse_args(argv)
 
@@ -101,9 +132,21 @@ def main(argv=None):
         sys.exit(f"corners_standin: {KIT_PSP} is missing")
 
     # run the points, a few at once
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        rows = list(pool.map(lambda point: run_point(*point, f", {args.jobs} at once"), POINTS))
+    points = POINTS
+    if args.points:
+        try:
+            points = [(corner, float(vdd), float(temp))
+                      for corner, vdd, temp in (text.split(":") for text in args.points)]
+        except ValueError:
+            sys.exit("corners_standin: give points as corner:vdd:temp")
+    if args.table_only:
+        try:
+            rows = [logged_point(*point) for point in points]
+        except OSError as error:
+            sys.exit(f"corners_standin: {error}")
+    else:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            rows = list(pool.map(lambda point: run_point(*point, f", {args.jobs} at once"), points))
 
     # write the table
     text = [
@@ -119,12 +162,12 @@ def main(argv=None):
         "into ngspice (``scripts/psp_clamp.c``) clamps every PSP terminal voltage to -1 to 2.5 V",
         "during Newton and counts a clamped iterate as not converged, so no clamped solution is",
         "accepted. The figures are those of the macro bench's post script, on the extracted",
-        f"array, {args.jobs} runs at once.",
+        "array. A point that is not in the table has no stand-in run yet.",
         "",
     ]
     Path(args.out).write_text("\n".join(text) + "\n" + table(rows))
     print(f"corners_standin: wrote {args.out}")
-    if not all(values["ended"] for _, values in rows):
+    if not all(values["ended"] or values.get("clamped") == "not run yet" for _, values in rows):
         sys.exit("corners_standin: a point still stopped")
 
 

@@ -78,25 +78,73 @@ READY record and checks all 512 read bits 1 ns before each following rising edge
 
 ## Results
 
-Each figure names the run that made it. "CI run" is the `signoff run
-signoff/bigstrobe.toml` inside `bash .ci/run` on a clean clone, which simulates the
-extracted array in every bench that holds it. "Design run" is a `signoff sim` of one bench
-at one point on the same netlist. No model exists yet.
+Each figure names the run that made it. "CI run" is the `signoff run` of each
+configuration inside `bash .ci/run` on a clean clone of commit ecaaae5, whose netlists
+and benches are those described here. It simulates the extracted array in every bench
+that holds it, so "extracted" below means the extracted array with the periphery on its
+schematic and estimated control wires. No model exists yet.
 
 | row | limit | figure | run | source |
 |---|---|---|---|---|
-| calibration_clocks | <= 64 clocks | 8 clocks (code 5) | design run, macro deck, tt (plain ngspice run of the deck that signoff wrote) | extracted |
-| pattern_typical | 0 errors | 0 of 512 bits | same run | extracted |
-| read_access | <= 10 ns | 2.04 ns | design run, read bench, ss, 0.9 V, -40 C | extracted |
-| standby_leakage | <= 1.5 nA/bit | 1.124 nA per bit | design run, leakage bench, ff, 1.32 V, 85 C | extracted |
-| standby_leakage_array | <= 1.5 nA/bit | 1.013 nA per bit | design run, array bench, ff, 1.32 V, 85 C | extracted |
-| power | <= 300 uW | 177.5 uW | design run, power bench, tt | extracted |
-| read_replica_extracted (own) | >= 1 tap | 6.6 taps (fs) to 8.7 taps (ss, sf), code 4 to 7 | design runs, replica bench, five corners | extracted |
-| read_replica_mismatch (own) | >= 1 tap | 7.02 taps (5.36 ns), smallest of 30 samples, code 5 to 8 | design run, replica bench, ss, 30 samples | extracted |
-| drift_reads_cold, drift_reads_hot (own) | 0 errors | 0 at ss and ff, both ways | design run, drift bench | extracted |
+| calibration_clocks | <= 64 clocks | 8 clocks (code 5) | CI run, macro bench, tt | extracted |
+| pattern_typical | 0 errors | 0 of 512 bits | CI run, macro bench, tt | extracted |
+| pattern_corners | 0 errors | 0 of 512 bits at the 4 points whose runs end (ff at 1.32 V, -40 C, 0.9 V, 85 C and 1.32 V, 85 C, tt at 1.32 V, 85 C); 16 runs stop on a NaN iterate (`signoff/pending`) | CI run, macro bench | extracted |
+| pattern_0v8 | 0 errors (stretch) | no figure: the run stops at 0.558 us | CI run, macro bench, tt, 0.8 V | extracted |
+| read_access | <= 10 ns | 2.04 ns | CI run, read bench, ss, 0.9 V, -40 C | extracted |
+| hold_snm | >= 100 mV | 301.0 mV, smallest of 300 samples | CI run, cell bench, 30 samples, 5 corners, -40 and 85 C | schematic |
+| write_margin | >= 100 mV | 177.1 mV, smallest of 300 samples | CI run, cell bench, same runs | schematic |
+| standby_leakage | <= 1.5 nA/bit | 1.124 nA per bit | CI run, leakage bench, ff, 1.32 V, 85 C | extracted |
+| standby_leakage_array | <= 1.5 nA/bit | 1.013 nA per bit | CI run, array bench, ff, 1.32 V, 85 C | extracted |
+| power | <= 300 uW | 177.5 uW | CI run, power bench, tt | extracted |
+| trip_offset_sigma | reported | 6.8 mV at tt, at most 9.2 mV | CI run, trip bench, 30 samples, 5 corners | schematic |
+| strobe_once (own) | 0 cycles | 0 at tt and at the 4 corner points whose runs end | CI run, macro bench | extracted |
+| unselected_wordline (own) | <= 10% of VDD | 4.28% at tt, at most 4.83% (ff, 0.9 V, 85 C) at the corner points whose runs end | CI run, macro bench | extracted |
+| read_replica_extracted (own) | >= 1 tap | 6.61 taps at least (fs), code 4 to 7 at the five corners | CI run, replica bench | extracted |
+| read_replica_q (own) | 0 errors | 0 at the five corners | CI run, replica bench | extracted |
+| read_replica_mismatch (own) | >= 1 tap | 7.02 taps (5.36 ns), smallest of 30 samples, code 5 to 8 | CI run, replica bench, ss, 0.9 V, -40 C | extracted |
+| drift_reads_cold, drift_reads_hot (own) | 0 errors | 0 at ss and ff, both ways | CI run, drift bench | extracted |
 
-The typical macro run above took 7,859 timepoints and 1,366 s of CPU with five other runs
-sharing the machine.
+The `.ci/run` took 5,638 s, of which the sign-off of `signoff/bigstrobe.toml` took about
+5,590 s (its rows 5,349 s). Four to seven stand-in runs of `make corners-standin` shared
+the eight cores for the last 80 minutes of it, so a run alone on the machine is shorter.
+The planted faults were caught: the short keeper (`tests/faults/short_keeper.patch`)
+failed `read_replica_extracted`, and the substrate ties of the first row only
+(`tests/faults/ties_first_row_only.patch`) failed the own LU.b check.
+
+### Calibration and cost of every macro run
+
+The code is the one the macro calibrated, read at the end of each run of the CI run. Every
+run but ss, 0.9 V, 85 C had finished its calibration before it ended or stopped. A stop
+is "time step too small" after a NaN iterate (Design failures, "NaN iterates after the
+read foot"). CPU is ngspice's analysis time with eight sign-off runs and four to seven
+stand-in runs sharing the eight cores, so it is about 1.5 times the time of a run alone.
+
+| corner | VDD | temp | code | end | timepoints | iterations | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 1.2 V | 27 C | 5 | end | 7,859 | 60,158 | 1,760 s |
+| tt | 0.8 V | 27 C | 6 | stop at 0.558 us | 907 | 8,297 | 384 s |
+| tt | 0.9 V | -40 C | 6 | stop at 0.754 us | 1,350 | 11,909 | 258 s |
+| tt | 1.32 V | -40 C | 6 | stop at 1.602 us | 3,394 | 27,865 | 626 s |
+| tt | 0.9 V | 85 C | 5 | stop at 2.503 us | 4,900 | 44,008 | 1,008 s |
+| tt | 1.32 V | 85 C | 5 | end | 8,117 | 55,566 | 1,555 s |
+| ss | 0.9 V | -40 C | 6 | stop at 0.605 us | 1,070 | 10,485 | 225 s |
+| ss | 1.32 V | -40 C | 5 | stop at 1.052 us | 2,143 | 17,777 | 395 s |
+| ss | 0.9 V | 85 C | none | stop at 0.254 us, in calibration | 344 | 2,950 | 62 s |
+| ss | 1.32 V | 85 C | 5 | stop at 1.502 us | 3,034 | 23,515 | 528 s |
+| ff | 0.9 V | -40 C | 7 | stop at 0.804 us | 1,456 | 12,385 | 281 s |
+| ff | 1.32 V | -40 C | 6 | end | 8,260 | 60,694 | 2,118 s |
+| ff | 0.9 V | 85 C | 5 | end | 7,201 | 60,969 | 2,247 s |
+| ff | 1.32 V | 85 C | 5 | end | 7,741 | 51,747 | 1,969 s |
+| sf | 0.9 V | -40 C | 7 | stop at 0.756 us | 1,386 | 12,968 | 308 s |
+| sf | 1.32 V | -40 C | 6 | stop at 0.952 us | 1,848 | 14,639 | 351 s |
+| sf | 0.9 V | 85 C | 7 | stop at 0.705 us | 1,213 | 10,640 | 418 s |
+| sf | 1.32 V | 85 C | 5 | stop at 0.852 us | 1,572 | 11,631 | 526 s |
+| fs | 0.9 V | -40 C | 5 | stop at 0.502 us | 810 | 6,577 | 292 s |
+| fs | 1.32 V | -40 C | 5 | stop at 0.652 us | 1,181 | 9,045 | 417 s |
+| fs | 0.9 V | 85 C | 5 | stop at 0.803 us | 1,394 | 11,457 | 532 s |
+| fs | 1.32 V | 85 C | 5 | stop at 2.025 us | 4,117 | 29,043 | 1,389 s |
+
+The stand-in figures of the points that stop are in `doc/corners_standin.rst`.
 
 Rows still open, with their figures and reasons, are listed in `signoff/pending`.
 
