@@ -146,6 +146,13 @@ stand-in runs sharing the eight cores, so it is about 1.5 times the time of a ru
 
 The stand-in figures of the points that stop are in `doc/corners_standin.rst`.
 
+The macro core holds 3,524 transistors, 45 more than before the read feet (32 in the
+column foot drivers, 8 in the replica's, 2 in the foot enable and 3 replica load gates).
+The array holds 2,048 of them and the replica column 171, so no cut in the periphery that
+keeps every storage node static would shorten a run by more than a few percent, and none
+was made. The counts come from expanding the subcircuits in `cells/` instance by
+instance down to the kit's devices.
+
 Rows still open, with their figures and reasons, are listed in `signoff/pending`.
 
 ## Array layout
