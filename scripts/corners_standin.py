@@ -55,9 +55,9 @@ def logged_point(corner, vdd, temp):
     """Figures of a point from the log that an earlier stand-in run left."""
     name = point_name(corner, vdd, temp)
     path = ROOT / "build/standin" / f"{name}.log"
-    if not path.exists():
+    text = path.read_text(errors="replace") if path.exists() else "SIGNOFF ERROR"
+    if "SIGNOFF ERROR" in text:
         return name, {"ended": False, "clamped": "not run yet"}
-    text = path.read_text(errors="replace")
     values = figures(text)
     values["clamped"] = " ".join(re.findall(r"psp_clamp: (\d+ of \d+) evaluations clamped", text)[-1:])
     return name, values
