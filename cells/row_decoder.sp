@@ -74,7 +74,7 @@ XRDEN WLEN RE CAL_B RDEN_B VDD VSS dec_nand3 wn=2.4u wp=1.2u $ three series NMOS
 XWREN WLEN WE CAL_B WREN_B VDD VSS dec_nand3 wn=2.4u wp=1.2u $ same stage as RDEN_B, 16 wider NOR inputs
 
 * read foot enable
-XFOOT RDEN_B FOOT_EN VDD VSS dec_inv wn=0.6u wp=1.2u $ 16 read-foot inverters of 0.9 um and 45 um of wire, about 25 fF
+XFOOT RDEN_B FOOT_EN VDD VSS dec_inv wn=0.6u wp=1.2u $ 16 read-foot inverters of 0.9 um and 85 um of wire, about 30 fF
 
 * write enable
 XWENB WLEN WE CAL_B WEN_B VDD VSS dec_nand3 wn=0.9u wp=0.6u $ drives one inverter
