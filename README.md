@@ -144,7 +144,11 @@ stand-in runs sharing the eight cores, so it is about 1.5 times the time of a ru
 | fs | 0.9 V | 85 C | 5 | stop at 0.803 us | 1,394 | 11,457 | 532 s |
 | fs | 1.32 V | 85 C | 5 | stop at 2.025 us | 4,117 | 29,043 | 1,389 s |
 
-The stand-in figures of the points that stop are in `doc/corners_standin.rst`.
+The 16 corner points and the 0.8 V run that stop were rerun by `make corners-standin`
+on the same decks with the PSP terminal voltages clamped during Newton. All 17 ran to
+their end with 0 errors of 512 bits, no strobe fault, calibrated codes 5 to 8 and at most
+5.16% of VDD on an unselected wordline (`doc/corners_standin.rst`). These are stand-in
+figures, not sign-off figures.
 
 The macro core holds 3,524 transistors, 45 more than before the read feet (32 in the
 column foot drivers, 8 in the replica's, 2 in the foot enable and 3 replica load gates).
