@@ -492,7 +492,9 @@ Fix
    typical run ended with 0 errors in 512 bits at code 5 after 8 calibration clocks
    (7,859 timepoints, 1,366 s of CPU). The replica and drift benches keep the
    configuration's ``reltol=1e-4``, with which the same calibration access ended at ss
-   in three netlist variants that had stopped at ``1e-3`` (137 s each). Macro points that
+   in three netlist variants that had stopped at ``1e-3`` (137 s each). So does the read
+   bench, which had stopped at ss, 0.9 V, 85 C in ``make crossings`` and then read
+   1.65 ns there and 2.04 ns at ss, 0.9 V, -40 C. Macro points that
    still stop stand in ``signoff/pending`` as ``tool:`` rows, and ``make corners-standin``
    reruns them on the deck that signoff writes, with the PSP terminal voltages clamped to
    -1 to 2.5 V during Newton (a clamped iterate counts as not converged).
