@@ -85,8 +85,7 @@ def opposite(value, ends):
 def circuit(calibrate, code):
     """Sources and the macro core for one access, a replica access or a read of row 15."""
     level = lambda bit: "{vdd}" if bit else "0"
-    access = "CAL_S" if calibrate else "RE_S"
-    idle = "RE_S" if calibrate else "CAL_S"
+    access, idle = ("CAL", "RE") if calibrate else ("RE", "CAL")
     codes = "\n".join(f"vc{bit} CODE{bit} 0 {level((code >> bit) & 1)}" for bit in range(4))
     loads = "\n".join(f"cq{bit} Q{bit} 0 10f" for bit in range(16))
     return f"""
@@ -97,9 +96,9 @@ rclk CLK_SRC CLK 500
 vhalf HALF 0 {{vdd/2}}
 
 * registered inputs, changing 0.3 ns after the first rising edge
-v{access.lower()} {access} 0 pwl(0 0 {EDGE_NS + 0.3}n 0 {EDGE_NS + 0.5}n {{vdd}})
-r{access.lower()} {access} {access[:-2]}_Q 500
-v{idle.lower()} {idle[:-2]}_Q 0 0
+v{access.lower()}_s {access}_S 0 pwl(0 0 {EDGE_NS + 0.3}n 0 {EDGE_NS + 0.5}n {{vdd}})
+r{access.lower()} {access}_S {access}_Q 500
+v{idle.lower()} {idle}_Q 0 0
 vwe WE_Q 0 0
 va A_S 0 pwl(0 0 {EDGE_NS + 0.3}n 0 {EDGE_NS + 0.5}n {{vdd}})
 ra0 A_S AQ0 500

@@ -34,7 +34,7 @@ POINTS = [
     ("tt", 0.8, 27.0),
 ]
 
-FIGURES = ("cal_clocks", "code", "errors", "strobe_faults", "unselected_wl_pct", "timepoints")
+FIGURES = ("cal_clocks", "code", "errors", "strobe_faults", "unselected_wl_pct")
 
 
 def point_name(corner, vdd, temp):
@@ -52,31 +52,30 @@ def figures(text):
 
 
 def logged_point(corner, vdd, temp):
-    """Figures of a point from the log that an earlier stand-in run left."""
+    """Figures of a point from the log of its stand-in run, or none where it has no log."""
     name = point_name(corner, vdd, temp)
     path = ROOT / "build/standin" / f"{name}.log"
-    text = path.read_text(errors="replace") if path.exists() else "SIGNOFF ERROR"
-    if "SIGNOFF ERROR" in text:
-        return name, {"ended": False, "clamped": "not run yet"}
+    if not path.exists():
+        return name, {"ended": False, "run": False}
+    text = path.read_text(errors="replace")
     values = figures(text)
+    values["run"] = True
     values["clamped"] = " ".join(re.findall(r"psp_clamp: (\d+ of \d+) evaluations clamped", text)[-1:])
     return name, values
 
 
-def run_point(corner, vdd, temp, parallel_note):
-    """One signoff sim of the macro with the clamp in ngspice, and its figures."""
+def run_point(corner, vdd, temp):
+    """One signoff sim of the macro with the clamp in ngspice, then its figures."""
     name = point_name(corner, vdd, temp)
     out = ROOT / "build/standin" / name
     environment = dict(os.environ, LD_PRELOAD=str(CLAMP), PSP_CLAMP_LIBRARY=str(KIT_PSP))
     command = ["signoff", "sim", "signoff/bigstrobe.toml", "macro", "--corner", corner,
                "--at", f"vdd={vdd:g}", "--at", f"temp={temp:g}", "--out", str(out.relative_to(ROOT))]
-    print(f"corners_standin: {name} started{parallel_note}", flush=True)
+    print(f"corners_standin: {name} started", flush=True)
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     logs = "".join(path.read_text(errors="replace") for path in out.glob("spec/macro/*/run.log"))
-    text = result.stdout + result.stderr + logs
-    (ROOT / "build/standin" / f"{name}.log").write_text(text)
-    values = figures(text)
-    values["clamped"] = " ".join(re.findall(r"psp_clamp: (\d+ of \d+) evaluations clamped", text)[-1:])
+    (ROOT / "build/standin" / f"{name}.log").write_text(result.stdout + result.stderr + logs)
+    name, values = logged_point(corner, vdd, temp)
     print(f"corners_standin: {name} ended={values['ended']} "
           f"errors={values.get('errors')} code={values.get('code')}", flush=True)
     return name, values
@@ -98,8 +97,7 @@ def table(rows):
         "     - Clamped evaluations",
     ]
     for name, values in rows:
-        missing = values.get("clamped") == "not run yet"
-        ended = "yes" if values["ended"] else "not run yet" if missing else "no"
+        ended = "yes" if values["ended"] else "no" if values["run"] else "not run yet"
 
         def cell(key, form="{:g}"):
             return form.format(values[key]) if key in values else "no figure"
@@ -111,7 +109,7 @@ def table(rows):
             f"     - {cell('cal_clocks')}",
             f"     - {cell('strobe_faults')}",
             f"     - {cell('unselected_wl_pct', '{:.2f}')}",
-            f"     - {values.get('clamped') or 'none'}",
+            f"     - {values.get('clamped') or ('none' if values['run'] else 'not run yet')}",
         ]
     return "\n".join(lines) + "\n"
 
@@ -146,7 +144,7 @@ def main(argv=None):
             sys.exit(f"corners_standin: {error}")
     else:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            rows = list(pool.map(lambda point: run_point(*point, f", {args.jobs} at once"), points))
+            rows = list(pool.map(lambda point: run_point(*point), points))
 
     # write the table
     text = [
@@ -167,7 +165,7 @@ def main(argv=None):
     ]
     Path(args.out).write_text("\n".join(text) + "\n" + table(rows))
     print(f"corners_standin: wrote {args.out}")
-    if not all(values["ended"] or values.get("clamped") == "not run yet" for _, values in rows):
+    if not all(values["ended"] or not values["run"] for _, values in rows):
         sys.exit("corners_standin: a point still stopped")
 
 

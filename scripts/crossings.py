@@ -87,24 +87,12 @@ CROSSINGS = [
 ]
 
 # Runs, long ones first so that both workers finish together
-RUNS = [
-    Run("leakage", "ff", 0.9, 85),
-    Run("leakage", "ss", 1.32, -40),
-    Run("read", "ss", 1.32, -40),
-    Run("read", "ss", 0.9, 85),
-    Run("read", "ff", 0.9, 85),
-    Run("read", "ff", 0.9, -40),
-    Run("read", "ff", 1.32, -40),
-    Run("cell", "ss", 1.32, -40),
-    Run("cell", "ss", 0.9, 85),
-    Run("cell", "ff", 0.9, 85),
-    Run("cell", "ff", 0.9, -40),
-    Run("cell", "ff", 1.32, -40),
-    Run("trip", "ss", 1.32, -40),
-    Run("trip", "ss", 0.9, 85),
-    Run("trip", "ff", 0.9, 85),
-    Run("trip", "ff", 0.9, -40),
-    Run("trip", "ff", 1.32, -40),
+# The leakage bench takes about 5 minutes, so it runs at the two points that bound leakage.
+LEAKAGE_POINTS = [("ff", 0.9, 85), ("ss", 1.32, -40)]
+RUNS = [Run("leakage", *point) for point in LEAKAGE_POINTS] + [
+    Run(bench, corner, vdd, temp)
+    for bench in ("read", "cell", "trip")
+    for corner, vdd, temp, _ in CROSSINGS
 ]
 
 # Figures of each bench

@@ -13,7 +13,6 @@
 /* The OSDI 0.4 interface as far as this file uses it, declared after the published
  * OSDI header of the simulator: the descriptor's layout up to its eval entry. */
 #define EVAL_RET_FLAG_LIM 1u
-#define MAX_TERMINALS 16u
 
 typedef struct {
     char **names;
@@ -90,11 +89,7 @@ static unsigned long eval_count;
 static uint32_t clamped_eval(void *handle, void *inst, void *model, SimInfo *info)
 {
     uint32_t *mapping = (uint32_t *)((char *)inst + mapping_offset);
-    double saved[MAX_TERMINALS];
     uint32_t clamped = 0;
-
-    for (uint32_t i = 0; i < terminals; i++)
-        saved[i] = info->prev_solve[mapping[i]];
 
     /* In watch mode record each Newton pass's wildest device and leave it alone. */
     if (watch_only) {
@@ -108,13 +103,14 @@ static uint32_t clamped_eval(void *handle, void *inst, void *model, SimInfo *inf
             pass_worst = 0.0;
         }
         for (uint32_t i = 0; i < terminals; i++) {
-            double size = isnan(saved[i]) ? INFINITY : fabs(saved[i]);
+            double value = info->prev_solve[mapping[i]];
+            double size = isnan(value) ? INFINITY : fabs(value);
             if (size > pass_worst) {
                 pass_worst = size;
                 pass_time = info->abstime;
                 snprintf(pass_name, sizeof pass_name, "%s terminal %u", ((Handle *)handle)->name, i);
             }
-            if (isnan(saved[i]) && !watch_frozen) {
+            if (isnan(value) && !watch_frozen) {
                 watch_frozen = 1;
                 fprintf(stderr, "psp_watch: first NaN at t=%.9e in %s\n", info->abstime, ((Handle *)handle)->name);
             }
@@ -195,8 +191,7 @@ __attribute__((constructor)) static void install(void)
 
     /* Refuse a layout that does not lead to the library's own eval. */
     DescriptorHead *descriptor = (DescriptorHead *)descriptors;
-    if (!eval_symbol || (void *)descriptor->eval != eval_symbol
-        || descriptor->num_terminals > MAX_TERMINALS) {
+    if (!eval_symbol || (void *)descriptor->eval != eval_symbol) {
         fprintf(stderr, "psp_clamp: the descriptor of %s does not have the expected layout\n", path);
         exit(3);
     }

@@ -43,14 +43,28 @@ def test_run_without_errors_figure_has_not_ended():
 
 def test_table_marks_missing_figures():
     print("checking the table")
-    rows = [("ss_0p9v_m40c", corners_standin.figures(ENDED)),
-            ("tt_0p9v_m40c", corners_standin.figures(STOPPED))]
+    rows = [("ss_0p9v_m40c", dict(corners_standin.figures(ENDED), run=True)),
+            ("tt_0p9v_m40c", dict(corners_standin.figures(STOPPED), run=True)),
+            ("sf_0p9v_m40c", {"ended": False, "run": False})]
     text = corners_standin.table(rows)
     assert "   * - ss_0p9v_m40c\n     - yes\n     - 0\n     - 6\n" in text
     assert "   * - tt_0p9v_m40c\n     - no\n     - no figure\n" in text
+    assert "   * - sf_0p9v_m40c\n     - not run yet\n     - no figure\n" in text
 
 
 def test_point_names():
     print("checking point names")
     assert corners_standin.point_name("ss", 0.9, -40.0) == "ss_0p9v_m40c"
     assert corners_standin.point_name("tt", 1.32, 85.0) == "tt_1p32v_85c"
+
+
+def test_point_without_log_is_not_run(tmp_path, monkeypatch):
+    print("checking a point with no stand-in log")
+    monkeypatch.setattr(corners_standin, "ROOT", tmp_path)
+    name, values = corners_standin.logged_point("fs", 0.9, 85.0)
+    assert name == "fs_0p9v_85c"
+    assert values == {"ended": False, "run": False}
+    (tmp_path / "build/standin").mkdir(parents=True)
+    (tmp_path / "build/standin/fs_0p9v_85c.log").write_text(STOPPED)
+    name, values = corners_standin.logged_point("fs", 0.9, 85.0)
+    assert values["run"] and not values["ended"]
