@@ -104,9 +104,10 @@ schematic and estimated control wires. No model exists yet.
 | read_replica_mismatch (own) | >= 1 tap | 7.02 taps (5.36 ns), smallest of 30 samples, code 5 to 8 | CI run, replica bench, ss, 0.9 V, -40 C | extracted |
 | drift_reads_cold, drift_reads_hot (own) | 0 errors | 0 at ss and ff, both ways | CI run, drift bench | extracted |
 
-The `.ci/run` took 5,638 s, of which the sign-off of `signoff/bigstrobe.toml` took about
-5,590 s (its rows 5,349 s). Four to seven stand-in runs of `make corners-standin` shared
-the eight cores for the last 80 minutes of it, so a run alone on the machine is shorter.
+The `.ci/run` of these figures took 5,638 s, of which the sign-off of `signoff/bigstrobe.toml`
+took about 5,590 s (its rows 5,349 s), with four to seven stand-in runs of
+`make corners-standin` sharing the eight cores for its last 80 minutes. The CI run of b8de355,
+with nothing else on the machine, took 3,563 s in all.
 The planted faults were caught: the short keeper (`tests/faults/short_keeper.patch`)
 failed `read_replica_extracted`, and the substrate ties of the first row only
 (`tests/faults/ties_first_row_only.patch`) failed the own LU.b check.
