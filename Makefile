@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: setup all tables array stimulus ctrl driver generated-check test rules macro layout crossings standin-clamp corners-standin clean
+.PHONY: setup all tables array stimulus ctrl driver logic flow generated-check test rules macro layout crossings standin-clamp corners-standin clean
 
 all: tables array stimulus ctrl driver layout
 
@@ -45,6 +45,14 @@ ctrl:
 driver:
 	mkdir -p $(BUILD)/bench
 	iverilog -g2012 -Wall -s macro_logic -o $(BUILD)/bench/macro_logic.vvp rtl/bigstrobe_ctrl.sv benches/pattern_driver.sv benches/macro_logic.sv
+
+# the logic bench and the reset test of ctrl
+logic:
+	$(PYTHON) -m bigstrobe.logic_bench
+
+# ctrl through the stock OpenROAD flow, routed and timed at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 test: setup
 	$(PYTHON) -m pytest -q tests
