@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: setup all tables array stimulus ctrl driver logic flow generated-check test rules macro layout crossings standin-clamp corners-standin clean
+.PHONY: setup all tables array stimulus ctrl driver logic flow generated-check test rules macro layout crossings standin-clamp corners-standin datasheet clean
 
 all: tables array stimulus ctrl driver layout
 
@@ -81,6 +81,12 @@ $(BUILD)/standin/psp_clamp.so: scripts/psp_clamp.c
 
 corners-standin: all standin-clamp
 	$(PYTHON) scripts/corners_standin.py
+
+# runs behind the datasheet's plots, outside CI, and the plots
+datasheet: all
+	$(PYTHON) scripts/datasheet_runs.py --out $(BUILD)/datasheet
+	$(PYTHON) doc/plot_datasheet.py --model $(BUILD)/datasheet/model_* \
+		--read $(BUILD)/datasheet/read_* --leakage $(BUILD)/datasheet/leakage_*
 
 clean:
 	rm -rf $(BUILD)

@@ -536,3 +536,44 @@ Fix
    None needed. The CI run of b8de355 (the same circuit) with nothing else on the machine took
    3,563 s in all, within the aim of 60 minutes. Should every macro run end, the 22 runs
    would cost 1,100 to 1,400 s of CPU each, 50 to 65 minutes of eight cores on their own.
+
+Model read access 21% short of the transistors
+----------------------------------------------
+
+Symptom
+   The first model gave 0.414 ns of read access at tt, 1.2 V, 27 C against 0.523 ns from
+   the read bench's circuit in the same corner (model bench run with ``signoff sim`` on the
+   extracted array), 21% short and outside the specification's 15%.
+Cause
+   Three parts of the column were missing from its block. A waveform dump of the read
+   bench showed the bitline falling no faster than the model's slope once it moved, but
+   starting about 100 ps late: the wordline rises in 233 ps (10 to 90%) from the
+   decoder's NOR, and the read foot reaches ground 153 ps after the wordline's 50% point.
+   A block with an ideal wordline and its foot tied low missed both. With the decoder and
+   all 16 foot drivers in the block, a free discharge in the block still read 567 ps,
+   because the write bitlines were tied to VDD. In the macro they float high in phase B,
+   so their 4.9 fF of coupling to RBL15 (WBLB14 in the extraction) shrinks in series with
+   their own load.
+Fix
+   The column and replica blocks now open their wordline through the row decoder, load
+   FOOT_EN with every foot driver and leave the write bitlines to the write drivers. The
+   model gained a wordline term, the read current lost while the wordline and foot
+   switch, in units of the settled read current, taken over the time a discharge takes.
+   A free discharge in that block read 521 ps against 523 ps from the read bench, and the
+   model read 530 ps (1.3% long). The bitline load is still taken in phase A, where the
+   write bitlines are held, so the model errs slightly long.
+
+NaN in the strobe block at 0.8 V
+--------------------------------
+
+Symptom
+   In one mismatch sample at tt, the strobe block at 0.8 V stopped at its first step with
+   every node NaN ("Transient solution failed"), and the model bench exited.
+Cause
+   The block solved an operating point with the decoder, the replica column and the delay
+   line, and a PSP iterate diverged there (Design failures, "NaN iterates after the read
+   foot").
+Fix
+   The strobe and sense-edge blocks power up from zero with ``uic`` and a 1 ns supply
+   ramp, and every measure starts after the power-up. The same sample's block then ran
+   (t_fixed 3.714 ns, tap 0.715 ns), and the typical figures were unchanged.

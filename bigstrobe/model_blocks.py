@@ -1,0 +1,406 @@
+"""Block simulations that give the read timing model its parameters."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bigstrobe.replica_read import printed_values
+
+ROOT = Path(os.environ.get("ROOT", str(Path(__file__).resolve().parents[1])))
+
+# nearest and farthest column from the sense amplifiers' strobe buffer
+COLUMNS = (0, 15)
+READ_ROW = 15
+
+# bitline voltages between the trip and VDD, as midpoints of equal steps
+STEPS = 6
+COPIES = 64
+SETTLED = 0.1e-9
+
+# start of the charge ramp and end of its hold at the trip, after the write bitlines charge
+RAMP = (2e-9, 4.5e-9)
+TAPS = 16
+
+
+def swing_points(vdd, v_trip, steps=STEPS):
+    """Midpoints of equal steps from the trip to VDD."""
+    if not 0.0 < v_trip < vdd:
+        raise ValueError(f"trip {v_trip} V outside 0 to {vdd} V")
+    width = (vdd - v_trip) / steps
+    return [v_trip + (k + 0.5) * width for k in range(steps)]
+
+
+def trip_voltage(rbl, so, vdd):
+    """Bitline voltage at which the falling sense output crosses VDD/2."""
+    rbl = np.asarray(rbl, dtype=float)
+    so = np.asarray(so, dtype=float)
+    if rbl.size < 2 or rbl.size != so.size:
+        raise ValueError("sense sweep too short or ragged")
+    if not np.all(np.diff(rbl) > 0):
+        raise ValueError("sense sweep is not rising")
+    below = np.nonzero(so < vdd / 2)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("sense output never falls through VDD/2 inside the sweep")
+    k = below[0]
+    return float(rbl[k - 1] + (vdd / 2 - so[k - 1]) * (rbl[k] - rbl[k - 1]) / (so[k] - so[k - 1]))
+
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file: the scale and one value column per vector."""
+    text = Path(path).read_text().split()
+    try:
+        values = np.array([float(word) for word in text])
+    except ValueError as error:
+        raise ValueError(f"{path}: garbled wrdata: {error}") from None
+    width = 2 * columns
+    if values.size == 0 or values.size % width:
+        raise ValueError(f"{path}: {values.size} numbers do not make rows of {width}")
+    table = values.reshape(-1, width)
+    return table[:, 0], [table[:, 2 * k + 1] for k in range(columns)]
+
+
+def cell_node(netlist_text, row, column, node):
+    """Name of a storage node of the array inside instance xarray."""
+    if f"x_r{row}_c{column}_{node}" in netlist_text:
+        return f"xarray.x_r{row}_c{column}_{node}"
+    return f"xarray.x_r{row}_c{column}.{node}"
+
+
+def staircase(vdd, v_trip):
+    """Bitline source knots, plateau ends and the clock's fall of a bitline block.
+
+    The source ramps once from VDD to the trip in phase A, for the charge, then steps up
+    through the swing's midpoints. The clock falls at the last of them, and the source
+    steps back down through them with the wordline open. The first open plateau is
+    longer, so the wordline has risen and settled before its end.
+    """
+    ns = 1e-9
+    points = swing_points(vdd, v_trip)
+    knots = [(0, vdd), (RAMP[0], vdd), (RAMP[0] + 2 * ns, v_trip), (RAMP[1], v_trip),
+             (RAMP[1] + ns, vdd), (RAMP[1] + 1.5 * ns, vdd)]
+    ends = {"low": [], "high": []}
+    now = RAMP[1] + 1.5 * ns
+    for volts in points:
+        knots += [(now + 0.2 * ns, volts), (now + ns, volts)]
+        now += ns
+        ends["low"].append(now)
+    fall = now
+    for k, volts in enumerate(reversed(points)):
+        length = 5 * ns if k == 0 else ns
+        knots += [(now + 0.2 * ns, volts), (now + length, volts)]
+        now += length
+        ends["high"].append(now)
+    ends["high"].reverse()
+    return knots, ends, fall
+
+
+def crossing(time, wave, level, rising, after=0.0):
+    """First time the wave passes level in the given direction, after a time."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float) - level
+    sign = 1.0 if rising else -1.0
+    for k in range(1, len(time)):
+        if time[k] > after and sign * wave[k - 1] < 0.0 <= sign * wave[k]:
+            return float(time[k - 1] - wave[k - 1] * (time[k] - time[k - 1]) / (wave[k] - wave[k - 1]))
+    raise ValueError(f"the wave never {'rises' if rising else 'falls'} through {level:.4g}")
+
+
+def bitline_figures(time, volts, current, ends, vdd, v_trip, clock, wordline):
+    """Bitline load, read and idle draws, and the wordline's onset delay.
+
+    The draw is the current into the bitline's devices. During the ramp the bitline gives
+    up its charge against the idle draw at the same voltage. The read
+    current's shortfall after the clock falls, in units of the settled read current, is
+    the time a read current switched on at once would have lost, and less the clock to
+    wordline delay it is the onset after the wordline's 50% point.
+    """
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    current = np.asarray(current, dtype=float)
+
+    # Read each plateau just before its end, clear of the next step.
+    low_at = np.asarray(ends["low"]) - SETTLED
+    high_at = np.asarray(ends["high"]) - SETTLED
+    points = np.interp(low_at, time, volts)
+    low = np.interp(low_at, time, current)
+    high = np.interp(high_at, time, current)
+    read = high - low
+
+    # load from the charge ramp
+    ramp = (time >= RAMP[0]) & (time <= RAMP[1])
+    if np.count_nonzero(ramp) < 10:
+        raise ValueError("too few timepoints on the charge ramp")
+    order = np.argsort(points)
+    idle = np.interp(volts[ramp], points[order], low[order])
+    capacitance = np.trapezoid(idle - current[ramp], time[ramp]) / (vdd - v_trip)
+    if capacitance <= 0.0:
+        raise ValueError(f"bitline capacitance not positive: {capacitance}")
+
+    # Take the wordline's onset on the first open plateau, at the top of the swing, over
+    # the time a discharge takes, so that slow tails of the plateau do not count.
+    fall = crossing(time, clock, vdd / 2, rising=False, after=ends["low"][-1] - 1e-9)
+    rise = crossing(time, wordline, vdd / 2, rising=True, after=fall)
+    top = int(np.argmax(points))
+    if read[top] <= 0.0 or np.mean(read) <= 0.0:
+        raise ValueError("no read current at the top of the swing")
+    end = min(rise + capacitance * (vdd - v_trip) / np.mean(read), high_at[top])
+    window = (time >= fall) & (time <= end)
+    if np.count_nonzero(window) < 10:
+        raise ValueError("too few timepoints on the wordline's rise")
+    shortfall = np.trapezoid(high[top] - current[window], time[window])
+    onset = shortfall / read[top] - (rise - fall)
+    return {"c_rbl": float(capacitance), "i_read": float(np.mean(read)),
+            "draw_idle": float(np.mean(low)), "t_wl": float(onset)}
+
+
+class BlockRun:
+    """The block decks of one corner, run one after another in one folder."""
+
+    def __init__(self, folder, header, netlist, netlist_text, replica_wire):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.netlist_text = netlist_text
+        self.replica_wire = replica_wire
+
+    def deck(self, title, vdd, temp, body, control, extra=()):
+        includes = "\n".join(f".include {ROOT / name}" for name in extra)
+        return f"""bigstrobe model {title}
+.include {self.header}
+.include {self.netlist}
+{includes}
+.temp {temp}
+.param vdd={vdd}
+.param replica_wire={self.replica_wire}
+.option gmin=1e-10
+{body}
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+    def simulate(self, name, text, needed=(), any_exit=False):
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        print(f"model: running {path.name}", file=sys.stderr)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
+                                capture_output=True, text=True)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        values = printed_values(result.stdout)
+        missing = [key for key in needed if key not in values]
+        if (result.returncode != 0 and not any_exit) or missing:
+            raise RuntimeError(f"{name}: ngspice exit {result.returncode}, missing {missing[:4]}")
+        return values
+
+    @staticmethod
+    def tag(vdd, temp):
+        return f"{vdd:g}v_{temp:g}c".replace("-", "m").replace(".", "p")
+
+    # sense inverter trip and keeper
+
+    def sense(self, vdd, temp):
+        name = f"sense_{self.tag(vdd, temp)}"
+        body = f"""vdd VDD 0 {vdd}
+vs RBL 0 dc 0
+xsense RBL VDD 0 SO Q VDD 0 rbl_sense
+cq Q 0 10f"""
+        control = f"""dc vs 0 {vdd} {vdd / 400}
+wrdata {name}.txt v(SO) i(vs)
+echo sweep_done = 1"""
+        self.simulate(name, self.deck("sense", vdd, temp, body, control), ["sweep_done"])
+        rbl, (so, current) = read_wrdata(self.folder / f"{name}.txt", 2)
+        v_trip = trip_voltage(rbl, so, vdd)
+
+        # The keeper feeds the bitline, so the source takes its current in.
+        points = swing_points(vdd, v_trip)
+        keeper = np.interp(points, rbl, current)
+        return {"v_trip": v_trip, "i_keeper": float(np.mean(keeper))}
+
+    # bitline load, currents and wordline onset, with the decoder opening the wordline
+
+    def bitline(self, name, vdd, temp, v_trip, body, probes, wordline, access, initial=""):
+        knots, ends, fall = staircase(vdd, v_trip)
+        steps = " ".join(f"{t * 1e9:.3f}n {v:.6f}" for t, v in knots)
+        read, calibrate = ("VDD", "0") if access == "read" else ("0", "VDD")
+        rwl = " ".join(f"RWL{row}" for row in range(16))
+        wwl = " ".join(f"WWL{row}" for row in range(16))
+        lines = [
+            f"vdd VDD 0 {vdd}",
+            f"vsrc BLX 0 pwl({steps})",
+            f"vclk CLK_SRC 0 pwl(0 {vdd} {fall * 1e9:.3f}n {vdd} {fall * 1e9 + 0.2:.3f}n 0)",
+            "rclk CLK_SRC CLK 500",
+            f"xdec CLK VDD VDD VDD VDD {read} 0 {calibrate} 0 {rwl} {wwl}",
+            "+ RWL_REP PCH_B WPCH_B WEN BIAS_EN STROBE_RD FOOT_EN VDD 0 row_decoder",
+            "xwires RWL_REP 0 STROBE_RD PCH_B WPCH_B WEN FOOT_EN 0 wire_loads",
+            body,
+        ]
+        meters = " ".join(f"i(vm{probe})" for probe in probes)
+        stop = ends["high"][0] + 0.1e-9
+        control = f"""tran 0.25n {stop * 1e9:.3f}n {initial}
+wrdata {name}.txt v(BLX) v(CLK) v({wordline}) {meters}
+echo tran_done = 1"""
+        self.simulate(name, self.deck(name.split("_")[0], vdd, temp, "\n".join(lines), control,
+                                      ["cells/replica_column.sp", "cells/wire_loads.sp"]),
+                      ["tran_done"])
+        time, columns = read_wrdata(self.folder / f"{name}.txt", 3 + len(probes))
+        volts, clock, rising = columns[:3]
+        return {probe: bitline_figures(time, volts, current, ends, vdd, v_trip, clock, rising)
+                for probe, current in zip(probes, columns[3:])}
+
+    def column(self, vdd, temp, v_trip):
+        rbl = ["VDD"] * 16
+        for index in COLUMNS:
+            rbl[index] = f"RBLM{index}"
+        lines = ["xarray " + " ".join(f"WWL{row}" for row in range(16)) + " "
+                 + " ".join(f"RWL{row}" for row in range(16)) + " "
+                 + " ".join(f"WBL{index}" for index in range(16)) + " "
+                 + " ".join(f"WBLB{index}" for index in range(16)) + " "
+                 + " ".join(rbl) + " " + " ".join(f"FOOT{index}" for index in range(16))
+                 + " VDD 0 array16x16"]
+
+        # Every column's foot driver loads FOOT_EN as in the macro, and the write drivers
+        # leave the write bitlines floating high in phase B, where they couple to RBL.
+        lines += [f"xfoot{index} FOOT_EN FOOT{index} VDD 0 read_foot" for index in range(16)]
+        lines += [f"xwrite{index} 0 WEN WPCH_B WBL{index} WBLB{index} VDD 0 write_driver"
+                  for index in range(16)]
+        for index in COLUMNS:
+            lines += [
+                f"vm{index} BLX RBLM{index} 0",
+                f"xsense{index} RBLM{index} VDD 0 SOM{index} QM{index} VDD 0 rbl_sense",
+                f"cq{index} QM{index} 0 10f",
+            ]
+
+        # Row 15 of the measured columns stores 1 and every other cell 0, as in the read bench.
+        sets = []
+        for row in range(16):
+            for column in range(16):
+                one = row == READ_ROW and column in COLUMNS
+                sets.append(f"v({cell_node(self.netlist_text, row, column, 'q')})={vdd if one else 0}")
+                sets.append(f"v({cell_node(self.netlist_text, row, column, 'qb')})={0 if one else vdd}")
+        lines += [".ic " + " ".join(sets[k:k + 8]) for k in range(0, len(sets), 8)]
+        return self.bitline(f"column_{self.tag(vdd, temp)}", vdd, temp, v_trip, "\n".join(lines),
+                            COLUMNS, f"RWL{READ_ROW}", "read", initial="uic")
+
+    # replica bitline load and its four read stacks
+
+    def replica(self, vdd, temp, v_trip):
+        body = """vmr BLX RBLR 0
+xreplica RWL_REP VDD 0 REPQ RBLR VDD 0 replica_column"""
+        figures = self.bitline(f"replica_{self.tag(vdd, temp)}", vdd, temp, v_trip, body, ["r"],
+                               "RWL_REP", "calibrate", initial="uic")
+        return figures["r"]
+
+    # sense delay from the trip crossing, for given bitline slopes
+
+    def sense_edges(self, vdd, temp, v_trip, slopes):
+        name = f"edges_{self.tag(vdd, temp)}"
+        start = 3e-9
+        lines = [f"vdd VDD 0 pwl(0 0 1n {vdd})"]
+        control = []
+        longest = 0.0
+        for k, slope in enumerate(slopes):
+            if slope <= 0.0:
+                raise ValueError(f"{name}: bitline {k} never falls")
+            fall = vdd / slope
+            longest = max(longest, fall)
+            lines += [f"vr{k} RBLE{k} 0 pwl(0 0 1n {vdd} {start:.4e} {vdd} {start + fall:.4e} 0)",
+                      f"xsense{k} RBLE{k} VDD 0 SOE{k} QE{k} VDD 0 rbl_sense",
+                      f"cq{k} QE{k} 0 10f"]
+            control += [f"meas tran cross{k} when v(RBLE{k})={v_trip:.6f} td={start:.4e} fall=1",
+                        f"meas tran rise{k} when v(SOE{k})={vdd / 2:.6f} td={start:.4e} rise=1",
+                        f"let t_inv{k} = rise{k} - cross{k}", f"print t_inv{k}"]
+        stop = start + longest + 3e-9
+        control.insert(0, f"tran {stop / 200:.4e} {stop:.4e} uic")
+        values = self.simulate(name, self.deck("edges", vdd, temp, "\n".join(lines), "\n".join(control)),
+                               [f"t_inv{k}" for k in range(len(slopes))])
+        return [values[f"t_inv{k}"] for k in range(len(slopes))]
+
+    # strobe path: decoder, replica column, delay line and wires, one replica access at code 15
+
+    def strobe(self, vdd, temp):
+        name = f"strobe_{self.tag(vdd, temp)}"
+        fall = 20e-9
+        rwl = " ".join(f"RWL{row}" for row in range(16))
+        wwl = " ".join(f"WWL{row}" for row in range(16))
+        # Power up from zero rather than solve an operating point, where a PSP iterate
+        # turned NaN at 0.8 V in one mismatch sample.
+        body = f"""vdd VDD 0 pwl(0 0 1n {vdd})
+vclk CLK_SRC 0 pwl(0 0 1n {vdd} {fall * 1e9:g}n {vdd} {fall * 1e9 + 0.2:g}n 0)
+rclk CLK_SRC CLK 500
+xdec CLK VDD VDD VDD VDD 0 0 VDD STROBE {rwl} {wwl}
++ RWL_REP PCH_B WPCH_B WEN BIAS_EN STROBE_RD FOOT_EN VDD 0 row_decoder
+xreplica RWL_REP PCH_B STROBE REPQ RBLR VDD 0 replica_column
+xdelay RWL_REP VDD VDD VDD VDD BIAS_EN PCH_B STROBE VDD 0 delay_line
+xwires RWL_REP STROBE STROBE_RD PCH_B WPCH_B WEN FOOT_EN 0 wire_loads"""
+        half = vdd / 2
+        control = [f"tran 1n {fall + 60e-9:.4e} uic",
+                   f"meas tran t_launch when v(RWL_REP)={half:.6f} td={fall:.4e} rise=1",
+                   f"meas tran t_strobe when v(STROBE)={half:.6f} td={fall:.4e} rise=1",
+                   f"meas tran t_replica when v(xreplica.rep_so)={half:.6f} td={fall:.4e} rise=1",
+                   "print t_launch t_strobe t_replica"]
+        control += [f"meas tran t_tap{k} when v(xdelay.t{k})={half:.6f} td={fall:.4e} rise=1\nprint t_tap{k}"
+                    for k in range(TAPS)]
+        taps = [f"t_tap{k}" for k in range(TAPS)]
+        values = self.simulate(name, self.deck("strobe", vdd, temp, body, "\n".join(control),
+                                               ["cells/replica_column.sp", "cells/wire_loads.sp"]),
+                               ["t_launch", "t_strobe", "t_replica"] + taps)
+        times = [values[key] - values["t_launch"] for key in taps]
+
+        # The selected tap passes the same tree, latch and driver at every code.
+        after_tap = values["t_strobe"] - values[taps[-1]]
+        return {"t_fixed": times[0] + after_tap, "t_tap": (times[-1] - times[0]) / (TAPS - 1),
+                "t_replica_circuit": values["t_replica"] - values["t_launch"]}
+
+    # the read bench's circuit at the corner
+
+    def read_bench(self, vdd, temp):
+        text = (ROOT / "benches" / "read.sp").read_text()
+        lines = text.splitlines()
+
+        # Take the array from the corner's netlist, as the read bench gets it.
+        kept = [line for line in lines[1:] if "cells/array16x16.sp" not in line]
+        body = "\n".join(kept).replace("$ROOT", str(ROOT))
+        deck = f"""{lines[0]}
+.include {self.header}
+.include {self.netlist}
+.temp {temp}
+.param vdd={vdd}
+{body}
+"""
+        # A sense output that never rises fails the deck's access measure, so its exit
+        # status is not judged. The last line it prints shows that the run reached its end.
+        values = self.simulate(f"read_{self.tag(vdd, temp)}", deck, ["read_one", "timepoints"],
+                               any_exit=True)
+        if values["read_one"] != 1.0 or "access_ns" not in values:
+            return {"read_one": False}
+        return {"read_one": True, "access": values["access_ns"] * 1e-9}
+
+    # read-current and trip spread from copies inside one sample
+
+    def spread(self, vdd, temp, column):
+        name = f"spread_{self.tag(vdd, temp)}"
+        middle = (vdd + column["v_trip"]) / 2
+        lines = [f"vdd VDD 0 {vdd}", "vs RBLS 0 dc 0"]
+        for k in range(COPIES):
+            lines += [f"xcell{k} VDD VDD VDD 0 RBLC{k} 0 VDD 0 bitcell8t",
+                      f"vr{k} RBLC{k} 0 dc {middle:.6f}",
+                      f"xsense{k} RBLS VDD 0 SOS{k} QS{k} VDD 0 rbl_sense",
+                      f"cq{k} QS{k} 0 10f"]
+        control = ["op"]
+        control += [f"let cell{k} = -i(vr{k})\nprint cell{k}" for k in range(COPIES)]
+        # Sweep only round the trip, where the copies' outputs fall.
+        control += [f"dc vs {0.35 * vdd:.5f} {0.85 * vdd:.5f} {vdd / 400:.6f}",
+                    f"wrdata {name}.txt " + " ".join(f"v(SOS{k})" for k in range(COPIES)),
+                    "echo sweep_done = 1"]
+        values = self.simulate(name, self.deck("spread", vdd, temp, "\n".join(lines), "\n".join(control)),
+                               [f"cell{k}" for k in range(COPIES)] + ["sweep_done"])
+        currents = np.array([values[f"cell{k}"] for k in range(COPIES)])
+        rbl, outputs = read_wrdata(self.folder / f"{name}.txt", COPIES)
+        trips = np.array([trip_voltage(rbl, so, vdd) for so in outputs])
+        return {"sigma_read": float(np.std(currents, ddof=1) / np.mean(currents)),
+                "sigma_trip": float(np.std(trips, ddof=1)), "copies": COPIES}
