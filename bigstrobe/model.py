@@ -17,8 +17,10 @@ SPEC_VDD = (0.9, 1.32)
 SPEC_TEMP = (-40.0, 85.0)
 BER_VDD = (0.8, 0.9, 1.0, 1.1, 1.2, 1.32)
 
-# The supply sweep costs six sets of block runs a sample, so it runs at two corners.
+# The supply sweep costs six sets of block runs, so it runs in the first mismatch sample
+# of two corners only.
 BER_CORNERS = ("tt", "ss")
+BER_SEED = "1"
 
 # A bitline that never reaches the trip is late by the whole low phase at 20 MHz.
 WINDOW = 25e-9
@@ -252,13 +254,15 @@ def main(argv=None):
             "model_margin_ns": own["margin"] * 1e9,
             "margin_taps": own["margin"] / own["t_tap"],
             "model_replica_ns": own["t_replica"] * 1e9,
-            "circuit_replica_ns": own["t_replica_circuit"] * 1e9,
             "tap_ns": own["t_tap"] * 1e9,
         }
+        if math.isfinite(own["t_replica_circuit"]):
+            figures["circuit_replica_ns"] = own["t_replica_circuit"] * 1e9
         record = {"corner": corner, "vdd": vdd, "temp": temp, "sampled": sampled,
                   "points": [summary(own)]}
         if sampled:
-            figures.update(sampled_figures(run, own, corner, vdd, temp, record))
+            sweep = corner in BER_CORNERS and os.environ.get("SIGNOFF_SEED") == BER_SEED
+            figures.update(sampled_figures(run, own, sweep, vdd, temp, record))
         else:
             figures.update(corner_figures(run, own, vdd, temp, record))
 
@@ -305,7 +309,7 @@ def corner_figures(run, own, vdd, temp, record):
     return figures
 
 
-def sampled_figures(run, own, corner, vdd, temp, record):
+def sampled_figures(run, own, sweep, vdd, temp, record):
     """Margin in sigma from copies inside this sample, and the bit-error rate against supply."""
     worst = own["columns"][own["worst"]]
     spread = run.spread(vdd, temp, worst)
@@ -318,7 +322,7 @@ def sampled_figures(run, own, corner, vdd, temp, record):
     }
     record["spread"] = {"sigma_read": spread["sigma_read"], "sigma_trip": spread["sigma_trip"],
                         "access_sigma": sigma}
-    if corner not in BER_CORNERS:
+    if not sweep:
         return figures
 
     record["ber"] = []

@@ -1,5 +1,6 @@
 """Block simulations that give the read timing model its parameters."""
 
+import math
 import os
 import subprocess
 import sys
@@ -348,13 +349,16 @@ xwires RWL_REP STROBE STROBE_RD PCH_B WPCH_B WEN FOOT_EN 0 wire_loads"""
         taps = [f"t_tap{k}" for k in range(TAPS)]
         values = self.simulate(name, self.deck("strobe", vdd, temp, body, "\n".join(control),
                                                ["cells/replica_column.sp", "cells/wire_loads.sp"]),
-                               ["t_launch", "t_strobe", "t_replica"] + taps)
+                               ["t_launch", "t_strobe"] + taps)
         times = [values[key] - values["t_launch"] for key in taps]
 
         # The selected tap passes the same tree, latch and driver at every code.
         after_tap = values["t_strobe"] - values[taps[-1]]
+        # The replica's own crossing is a check on the model, and a replica that never
+        # crosses in the window is reported as such.
+        replica = values.get("t_replica", math.inf) - values["t_launch"]
         return {"t_fixed": times[0] + after_tap, "t_tap": (times[-1] - times[0]) / (TAPS - 1),
-                "t_replica_circuit": values["t_replica"] - values["t_launch"]}
+                "t_replica_circuit": replica}
 
     # the read bench's circuit at the corner
 
@@ -374,9 +378,9 @@ xwires RWL_REP STROBE STROBE_RD PCH_B WPCH_B WEN FOOT_EN 0 wire_loads"""
 """
         # A sense output that never rises fails the deck's access measure, so its exit
         # status is not judged. The last line it prints shows that the run reached its end.
-        values = self.simulate(f"read_{self.tag(vdd, temp)}", deck, ["read_one", "timepoints"],
+        values = self.simulate(f"read_{self.tag(vdd, temp)}", deck, ["q_read", "timepoints"],
                                any_exit=True)
-        if values["read_one"] != 1.0 or "access_ns" not in values:
+        if values["q_read"] < vdd / 2 or "access_ns" not in values:
             return {"read_one": False}
         return {"read_one": True, "access": values["access_ns"] * 1e-9}
 

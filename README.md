@@ -210,6 +210,58 @@ own, and from the leakage bench for the foot drivers.
 | read feet | 0.004 nA |
 | foot drivers (read_foot, off NMOS) | 0.065 nA |
 
+## Read timing model
+
+`bigstrobe/model.py` predicts a read from a handful of parameters, each measured by a
+block simulation in the same run and at the same corner (`bigstrobe/model_blocks.py`).
+The read access of a column is
+
+    t_access = t_wl + C_RBL (VDD - V_trip) / (I_read - I_keeper - I_leak) + t_inv
+
+and the strobe at code CODE comes t_fixed + CODE t_tap after the replica wordline. The
+calibrated code is the first whose strobe follows the replica's own access (the same
+equation with the replica's load and its four stacks), plus one. The strobe margin is the
+strobe at that code less the slowest column's access. A bitline that never reaches the
+trip counts as a whole low phase late (25 ns).
+
+| parameter | block simulation |
+|---|---|
+| V_trip, I_keeper | `rbl_sense` alone, its bitline swept: the trip where SO crosses VDD/2, and the keeper's mean current over the swing |
+| C_RBL, I_read, I_leak, t_wl | the extracted array with the row decoder, every foot and write driver and the sense of columns 0 and 15, each bitline held by a source through an ammeter: a ramp from VDD to the trip in phase A gives the load, steps through the swing with the wordline shut and open give the idle draw and the read current, and the read current lost while the decoder opens the wordline gives t_wl |
+| t_inv | `rbl_sense` driven by a bitline ramp at the column's own slope, from the trip to SO at VDD/2 |
+| t_fixed, t_tap | decoder, replica column, delay line and control wires, one replica access at code 15 |
+| replica load and current | `replica_column` with the decoder, as for a column |
+| sigma of I_read and V_trip | 64 copies of the cell's read stack and 64 of `rbl_sense` inside one mismatch sample |
+
+The spread of the access is that of I_read and V_trip carried through the equation, and
+its Gaussian tail beyond the strobe margin gives the bit-error rate per read. The rate
+and the margin in sigma are model figures only. In each corner's run without mismatch
+the bench also runs the read bench's deck (`benches/read.sp`) and prints the difference
+as `access_error_pct`, and it finds the code at each of the four supply and temperature
+extremes of that process and applies it at the other three (the drift table, since a die
+never changes process). The first mismatch sample at tt and ss also sweeps the supply
+from 0.8 to 1.32 V. Each run leaves its points in `model.json` in its run folder.
+
+## Logic bench and flow
+
+`benches/logic_bench.sv` checks ctrl in Icarus against a replica that passes from a set
+code upward: the search stops at the first passing code plus one for passes at codes 0,
+1, 6, 13, 14 and 15 and for none, CAL_FAIL rises with READY where no margin tap is left,
+the code never wraps and changes only while the clock is high, a REP_Q of 1 or X through
+reset never ends a search, pin accesses wait for READY, RE with WE writes, and a reset in
+any state starts the search again. `benches/logic_reset.sv` drives every input to X, 0
+and 1 through reset and counts the output bits still unknown after it. `make logic` (or
+`python3 -m bigstrobe.logic_bench`) runs both.
+
+`flow/run.sh` takes ctrl through the kit's stock OpenROAD flow in `$FLOW_HOME` at a 10 ns
+clock, with the slow and fast Liberty corners repaired together, a 5% derate, a clock
+tree with clusters of 8, the IHP track pitches and fill cells placed before detailed
+routing. It then times the routed netlist with its extracted parasitics one corner at a
+time in OpenSTA. The flow's own `make lvs` fails as installed and is not run. `make flow`
+runs it, and the sign-off's `flow` bench reads the slacks and the route violations from
+its reports. The kit has no Liberty at 0.9 V, so the slow corner is its 1.08 V, 125 C
+library.
+
 ## Getting started
 
 You need the machine's EDA tools (ngspice 45 with d_cosim, Icarus Verilog, the IHP
@@ -255,11 +307,12 @@ NaN iterate, with the PSP terminal voltages clamped during Newton, and writes
 | folder | content |
 |---|---|
 | cells/ | one SPICE subcircuit a block; `array16x16.sp` is typed out by `scripts/array_netlist.py` |
-| benches/ | ngspice decks named as the sign-off rows name them, the ctrl co-simulation wrappers, and the macro bench's pattern driver (`pattern_driver.sv`, run with ctrl in one Icarus image) |
+| benches/ | ngspice decks named as the sign-off rows name them, the ctrl co-simulation wrappers, the macro bench's pattern driver (`pattern_driver.sv`, run with ctrl in one Icarus image), and the logic bench and reset test of ctrl |
 | layout/ | `array.py`, which draws the array, and `rule_check.py`, the own LU.b and wide-metal check |
 | rtl/ | `bigstrobe_ctrl.sv` |
-| bigstrobe/ | sizing tables, cell sizing sweep, SNM and write-margin measurements, pattern and macro figures, the replica and drift bench |
-| scripts/ | the array netlist writer, the crossings run and the stand-in run with its clamp library (`psp_clamp.c`) |
+| bigstrobe/ | sizing tables, cell sizing sweep, SNM and write-margin measurements, pattern and macro figures, the replica and drift bench, the read timing model and its block simulations, the logic bench runner and the flow's figures |
+| flow/ | the stock OpenROAD flow's configuration for ctrl, its constraints and the script that runs it |
+| scripts/ | the array netlist writer, the crossings run, the stand-in run with its clamp library (`psp_clamp.c`) and the datasheet's runs |
 | tests/ | pytest tests; `tests/cases/` holds the generated stimulus and test inputs, `tests/faults/` the planted faults |
 | signoff/ | the sign-off configurations, the locked limits copies and the pending list |
-| doc/ | design review, design failures, crossings and stand-in tables, layout pictures |
+| doc/ | datasheet, design review, design failures, crossings and stand-in tables, plots and their script, layout pictures |
