@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.special import log_ndtr
 
 from bigstrobe.replica_read import net_capacitance, printed_values
 from bigstrobe import model_blocks
@@ -106,6 +107,11 @@ def margin_sigma(margin, sigma):
 def bit_error_rate(margin, sigma):
     """Gaussian tail beyond the margin, a model figure."""
     return 0.5 * math.erfc(margin_sigma(margin, sigma) / math.sqrt(2.0))
+
+
+def log10_bit_error_rate(ratio):
+    """Decimal logarithm of the tail beyond ratio sigma, where the rate itself underflows."""
+    return float(log_ndtr(-ratio)) / math.log(10.0)
 
 
 # drift
@@ -272,7 +278,10 @@ def main(argv=None):
         sys.exit(f"model: {error}")
 
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if math.isfinite(value):
+            print(f"{name} = {value:.6g}")
+        else:
+            print(f"model: no {name}, the bitline never reaches the trip", file=sys.stderr)
 
 
 def corner_figures(run, own, vdd, temp, record):
@@ -332,13 +341,13 @@ def sampled_figures(run, own, sweep, vdd, temp, record):
         column = point["columns"][point["worst"]]
         spread = run.spread(supply, temp, column)
         sigma = access_sigma(column, spread["sigma_read"], spread["sigma_trip"])
-        ber = bit_error_rate(point["margin"], sigma)
+        ratio = margin_sigma(point["margin"], sigma)
         print(f"  ber {supply:.2f} V: code {point['code']}, access {point['access'] * 1e9:.3f} ns, "
-              f"margin {point['margin'] * 1e9:.3f} ns, sigma {sigma * 1e12:.1f} ps, "
-              f"{margin_sigma(point['margin'], sigma):.1f} sigma, BER {ber:.3e}", file=sys.stderr)
+              f"margin {point['margin'] * 1e9:.3f} ns, sigma {sigma * 1e12:.1f} ps, {ratio:.1f} sigma, "
+              f"BER 1e{log10_bit_error_rate(ratio):.0f}", file=sys.stderr)
         record["ber"].append({"vdd": supply, "access": point["access"], "code": point["code"],
-                              "margin": point["margin"], "sigma": sigma,
-                              "margin_sigma": margin_sigma(point["margin"], sigma), "ber": ber})
+                              "margin": point["margin"], "sigma": sigma, "margin_sigma": ratio,
+                              "ber": bit_error_rate(point["margin"], sigma)})
     return figures
 
 

@@ -35,7 +35,8 @@ Review of the plan
        ports and NMOS gate load (``cells/replica_column.sp``), then one tap of margin.
      - Read bench prints ``replica_ratio`` (3.3 to 3.6 at the five corners). The replica
        bench's smallest SO-to-STROBE lead over 30 samples at ss, 0.9 V, -40 C was 7.0 taps
-       (row ``read_replica_mismatch``). The strobe margin in sigma waits for the model.
+       (row ``read_replica_mismatch``). Model bench rows ``model_margin_sigma`` (at least 7
+       sigma in two mismatch samples at every corner) and ``model_margin_slow``.
    * - R3
      - An all-minimum cell leaks 1.0 to 1.5 nA at ff, 1.32 V, 85 C, and a longer L
        leaks more.
@@ -55,20 +56,21 @@ Review of the plan
      - After reset ctrl judges a REP_Q left over from power-up or an earlier read.
      - high
      - ``cal_q`` is registered with each replica access and doubles as its valid bit.
-     - Macro bench starts the replica flop at 1. The Icarus bench with rep_q at 1 and X
-       through reset is not built yet.
+     - Macro bench starts the replica flop at 1. The logic bench holds REP_Q at 1 and at X
+       through reset and release (row ``logic_bench``).
    * - R6
      - A pass at CODE = 15 wraps the code to 0 with READY high and CAL_FAIL low.
      - medium
      - The code saturates at 15 and CAL_FAIL rises with READY.
-     - Logic bench cases (pass at 0, 14, 15, none) are not built yet.
+     - Logic bench passes at codes 0, 1, 6, 13, 14 and 15 and none (row ``logic_bench``).
    * - R7
      - A code found cold no longer clears the column when the die heats, if the tap does
        not track the read current.
      - high
      - The starving current is mirrored from a replica read stack.
-     - The model's drift table and the read bench at 85 C with the -40 C code wait for
-       the model and the corners.
+     - The model's drift table at every process corner (row ``model_drift_margin``) and
+       the drift bench's reads at ss and ff (rows ``drift_reads_cold`` and
+       ``drift_reads_hot``).
    * - R8
      - A delay line whose wave runs through all taps makes the macro run about 20,000
        timepoints.

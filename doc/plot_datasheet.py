@@ -12,6 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bigstrobe.model import log10_bit_error_rate  # noqa: E402
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 COLOURS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:green", "fs": "tab:orange"}
 FIGURE = (5.0, 3.4)
@@ -53,6 +56,16 @@ def point_runs(folders, bench, figure):
     return points
 
 
+def label(axes, xlabel, ylabel, title=None):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    if title:
+        axes.set_title(title, fontsize=9)
+    if axes.get_legend_handles_labels()[0]:
+        axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+
+
 def save(figure, name):
     figure.tight_layout()
     path = ROOT / "doc" / name
@@ -80,11 +93,7 @@ def access_plot(records, reads):
         circuit += [(r["vdd"], r["circuit_access"] * 1e9) for r in own if "circuit_access" in r]
         if circuit:
             axes.plot(*zip(*sorted(circuit)), "o", color=COLOURS[corner], markerfacecolor="none")
-    axes.set_xlabel("VDD (V)")
-    axes.set_ylabel("read access (ns)")
-    axes.set_title("read access: model lines, transistor circles", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
+    label(axes, "VDD (V)", "read access (ns)", "read access: model lines, transistor circles")
     save(figure, "access_supply.png")
 
 
@@ -93,23 +102,16 @@ def ber_plots(records):
               if records.get((corner, "sampled")) and "ber" in records[(corner, "sampled")][0]}
     if not sweeps:
         raise ValueError("no model run with a supply sweep")
-    for name, key, label, log in (("margin_sigma.png", "margin_sigma", "strobe margin (sigma)", False),
-                                  ("ber_supply.png", "ber", "bit-error rate per read (model)", True)):
+    for name, ylabel, value, limit in (
+            ("margin_sigma.png", "strobe margin (sigma)", lambda p: p["margin_sigma"], 7),
+            ("ber_supply.png", "log10 bit-error rate per read",
+             lambda p: log10_bit_error_rate(p["margin_sigma"]), -12)):
         figure, axes = plt.subplots(figsize=FIGURE)
         for corner, sweep in sweeps.items():
-            supplies = [p["vdd"] for p in sweep]
-            values = [max(p[key], 1e-300) if log else p[key] for p in sweep]
-            axes.plot(supplies, values, "o-", color=COLOURS[corner], label=corner)
-        if log:
-            axes.set_yscale("log")
-            axes.axhline(1e-12, color="grey", linestyle="--", linewidth=0.8)
-        else:
-            axes.axhline(7, color="grey", linestyle="--", linewidth=0.8)
-        axes.set_xlabel("VDD (V)")
-        axes.set_ylabel(label)
-        axes.set_title("model figure, one mismatch sample", fontsize=9)
-        axes.legend(fontsize=7)
-        axes.grid(alpha=0.3)
+            axes.plot([p["vdd"] for p in sweep], [value(p) for p in sweep], "o-",
+                      color=COLOURS[corner], label=corner)
+        axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+        label(axes, "VDD (V)", ylabel, "model figure, one mismatch sample")
         save(figure, name)
 
 
@@ -126,8 +128,7 @@ def code_plot(records):
     axes.axhspan(3, 13, color="grey", alpha=0.15)
     axes.set_xticks(range(len(labels)), labels, rotation=90, fontsize=6)
     axes.set_ylim(0, 15)
-    axes.set_ylabel("calibrated code (model)")
-    axes.grid(alpha=0.3)
+    label(axes, "", "calibrated code (model)")
     save(figure, "code_corners.png")
 
 
@@ -139,11 +140,7 @@ def leakage_plot(leaks):
             vdd = [v for c, t, v, _ in leaks if c == corner][0]
             axes.semilogy(*zip(*points), "o-", color=COLOURS[corner], label=f"{corner} {vdd:g} V")
     axes.axhline(1.5, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("standby leakage (nA per bit)")
-    axes.set_title("extracted array, leakage bench", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
+    label(axes, "temperature (C)", "standby leakage (nA per bit)", "extracted array, leakage bench")
     save(figure, "leakage_temp.png")
 
 

@@ -108,6 +108,14 @@ def test_bit_error_rate_tail():
         model.bit_error_rate(1e-9, 0.0)
 
 
+def test_log_bit_error_rate_beyond_underflow():
+    assert model.log10_bit_error_rate(7.0) == pytest.approx(math.log10(1.28e-12), abs=0.01)
+    assert model.log10_bit_error_rate(1.0) == pytest.approx(math.log10(0.158655), abs=1e-4)
+    # 50 sigma underflows the rate itself
+    assert model.log10_bit_error_rate(50.0) == pytest.approx(-544.9, abs=0.2)
+    assert model.log10_bit_error_rate(-1.0) > model.log10_bit_error_rate(1.0)
+
+
 def test_drift_table_applies_each_code_elsewhere():
     points = {
         "cold": {"t_fixed": 1e-9, "t_tap": 0.2e-9, "t_replica": 1.65e-9, "access": 1.2e-9},
