@@ -387,24 +387,35 @@ xwires RWL_REP STROBE STROBE_RD PCH_B WPCH_B WEN FOOT_EN 0 wire_loads"""
     # read-current and trip spread from copies inside one sample
 
     def spread(self, vdd, temp, column):
+        """Read-current and trip spread of copies, each with its own mismatch.
+
+        A transient from power-up replaces the operating point, which failed to converge
+        for 64 flops in some samples. The cells' currents are read once settled, and the
+        trips on a slow bitline ramp, whose small lag is common to every copy.
+        """
         name = f"spread_{self.tag(vdd, temp)}"
         middle = (vdd + column["v_trip"]) / 2
-        lines = [f"vdd VDD 0 {vdd}", "vs RBLS 0 dc 0"]
+        low, high = 0.35 * vdd, 0.85 * vdd
+        start, ramp = 5e-9, 300e-9
+        lines = [f"vdd VDD 0 pwl(0 0 1n {vdd})",
+                 f"vs RBLS 0 pwl(0 0 1n {low:.5f} {start * 1e9:g}n {low:.5f} {(start + ramp) * 1e9:g}n {high:.5f})"]
         for k in range(COPIES):
             lines += [f"xcell{k} VDD VDD VDD 0 RBLC{k} 0 VDD 0 bitcell8t",
-                      f"vr{k} RBLC{k} 0 dc {middle:.6f}",
+                      f"vr{k} RBLC{k} 0 pwl(0 0 1n {middle:.6f})",
                       f"xsense{k} RBLS VDD 0 SOS{k} QS{k} VDD 0 rbl_sense",
                       f"cq{k} QS{k} 0 10f"]
-        control = ["op"]
-        control += [f"let cell{k} = -i(vr{k})\nprint cell{k}" for k in range(COPIES)]
-        # Sweep only round the trip, where the copies' outputs fall.
-        control += [f"dc vs {0.35 * vdd:.5f} {0.85 * vdd:.5f} {vdd / 400:.6f}",
-                    f"wrdata {name}.txt " + " ".join(f"v(SOS{k})" for k in range(COPIES)),
-                    "echo sweep_done = 1"]
+        control = [f"tran 1n {(start + ramp) * 1e9:g}n uic"]
+        control += [f"meas tran cell{k} find i(vr{k}) at={start * 1e9 - 1:g}n" for k in range(COPIES)]
+        control += [f"wrdata {name}.txt v(RBLS) " + " ".join(f"v(SOS{k})" for k in range(COPIES)),
+                    "echo ramp_done = 1"]
         values = self.simulate(name, self.deck("spread", vdd, temp, "\n".join(lines), "\n".join(control)),
-                               [f"cell{k}" for k in range(COPIES)] + ["sweep_done"])
-        currents = np.array([values[f"cell{k}"] for k in range(COPIES)])
-        rbl, outputs = read_wrdata(self.folder / f"{name}.txt", COPIES)
-        trips = np.array([trip_voltage(rbl, so, vdd) for so in outputs])
+                               [f"cell{k}" for k in range(COPIES)] + ["ramp_done"])
+
+        # The source takes in what a cell draws from its bitline.
+        currents = -np.array([values[f"cell{k}"] for k in range(COPIES)])
+        time, columns = read_wrdata(self.folder / f"{name}.txt", COPIES + 1)
+        on_ramp = time >= start
+        rbl = columns[0][on_ramp]
+        trips = np.array([trip_voltage(rbl, so[on_ramp], vdd) for so in columns[1:]])
         return {"sigma_read": float(np.std(currents, ddof=1) / np.mean(currents)),
                 "sigma_trip": float(np.std(trips, ddof=1)), "copies": COPIES}
