@@ -577,3 +577,21 @@ Fix
    The strobe and sense-edge blocks power up from zero with ``uic`` and a 1 ns supply
    ramp, and every measure starts after the power-up. The same sample's block then ran
    (t_fixed 3.714 ns, tap 0.715 ns), and the typical figures were unchanged.
+
+Operating point of the spread copies
+------------------------------------
+
+Symptom
+   The model bench's first mismatch sample at sf, 0.9 V, -40 C, and at ss, 0.8 V, -40 C
+   in the supply sweep, stopped in the spread block: gmin stepping and source stepping
+   failed and the DC sweep was aborted (datasheet runs on 482a313).
+Cause
+   The block solved an operating point and swept 64 copies of ``rbl_sense``, each with
+   an untimed flop, and 64 cells at once. With some mismatch draws no starting point
+   converged.
+Fix
+   The block powers up in a transient with ``uic``, reads the cells' currents once they
+   have settled, and takes each copy's trip from a 300 ns bitline ramp. The read-current
+   sigma of the sf sample came out at 9.71% as before. The trip sigma of the typical
+   sample rose from 5.11 mV (DC sweep) to 5.25 mV, because each copy's sense output lags
+   the ramp by its own delay, so the figure errs slightly wide.
