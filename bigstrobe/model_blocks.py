@@ -390,32 +390,29 @@ xwires RWL_REP STROBE STROBE_RD PCH_B WPCH_B WEN FOOT_EN 0 wire_loads"""
         """Read-current and trip spread of copies, each with its own mismatch.
 
         A transient from power-up replaces the operating point, which failed to converge
-        for 64 flops in some samples. The cells' currents are read once settled, and the
-        trips on a slow bitline ramp, whose small lag is common to every copy.
+        for 64 flops in some samples. Each sense copy has its output tied back to its
+        input, so it settles at its own switching point, whose spread is that of the trip
+        within a few percent.
         """
         name = f"spread_{self.tag(vdd, temp)}"
         middle = (vdd + column["v_trip"]) / 2
-        low, high = 0.35 * vdd, 0.85 * vdd
-        start, ramp = 5e-9, 300e-9
-        lines = [f"vdd VDD 0 pwl(0 0 1n {vdd})",
-                 f"vs RBLS 0 pwl(0 0 1n {low:.5f} {start * 1e9:g}n {low:.5f} {(start + ramp) * 1e9:g}n {high:.5f})"]
+        settled = 20e-9
+        lines = [f"vdd VDD 0 pwl(0 0 1n {vdd})"]
         for k in range(COPIES):
             lines += [f"xcell{k} VDD VDD VDD 0 RBLC{k} 0 VDD 0 bitcell8t",
                       f"vr{k} RBLC{k} 0 pwl(0 0 1n {middle:.6f})",
-                      f"xsense{k} RBLS VDD 0 SOS{k} QS{k} VDD 0 rbl_sense",
+                      f"xsense{k} TRIP{k} VDD 0 TRIP{k} QS{k} VDD 0 rbl_sense",
                       f"cq{k} QS{k} 0 10f"]
-        control = [f"tran 1n {(start + ramp) * 1e9:g}n uic"]
-        control += [f"meas tran cell{k} find i(vr{k}) at={start * 1e9 - 1:g}n" for k in range(COPIES)]
-        control += [f"wrdata {name}.txt v(RBLS) " + " ".join(f"v(SOS{k})" for k in range(COPIES)),
-                    "echo ramp_done = 1"]
+        control = [f"tran 0.5n {settled * 1e9:g}n uic"]
+        control += [f"meas tran cell{k} find i(vr{k}) at={settled * 1e9:g}n" for k in range(COPIES)]
+        control += [f"meas tran trip{k} find v(TRIP{k}) at={settled * 1e9:g}n" for k in range(COPIES)]
         values = self.simulate(name, self.deck("spread", vdd, temp, "\n".join(lines), "\n".join(control)),
-                               [f"cell{k}" for k in range(COPIES)] + ["ramp_done"])
+                               [f"cell{k}" for k in range(COPIES)] + [f"trip{k}" for k in range(COPIES)])
 
         # The source takes in what a cell draws from its bitline.
         currents = -np.array([values[f"cell{k}"] for k in range(COPIES)])
-        time, columns = read_wrdata(self.folder / f"{name}.txt", COPIES + 1)
-        on_ramp = time >= start
-        rbl = columns[0][on_ramp]
-        trips = np.array([trip_voltage(rbl, so[on_ramp], vdd) for so in columns[1:]])
+        trips = np.array([values[f"trip{k}"] for k in range(COPIES)])
+        if np.any((trips <= 0.0) | (trips >= vdd)):
+            raise RuntimeError(f"{name}: a sense copy did not settle between the rails")
         return {"sigma_read": float(np.std(currents, ddof=1) / np.mean(currents)),
                 "sigma_trip": float(np.std(trips, ddof=1)), "copies": COPIES}

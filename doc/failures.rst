@@ -590,8 +590,10 @@ Cause
    an untimed flop, and 64 cells at once. With some mismatch draws no starting point
    converged.
 Fix
-   The block powers up in a transient with ``uic``, reads the cells' currents once they
-   have settled, and takes each copy's trip from a 300 ns bitline ramp. The read-current
-   sigma of the sf sample came out at 9.71% as before. The trip sigma of the typical
-   sample rose from 5.11 mV (DC sweep) to 5.25 mV, because each copy's sense output lags
-   the ramp by its own delay, so the figure errs slightly wide.
+   The block powers up in a transient with ``uic`` and reads the cells' currents once
+   they have settled. A first version took each copy's trip from a slow bitline ramp, but
+   each sense output lagged the ramp by its own delay, and at ss, 0.9 V, -40 C the trip
+   sigma came out at 14.7 mV, far above the trip bench. Each sense copy now has its output
+   tied to its input and settles at its own switching point. Against the DC sweep of the
+   same samples, the trip sigma was 4.93 mV against 5.11 mV at tt and 6.62 mV against
+   6.71 mV at sf, 0.9 V, -40 C, and the read-current sigma was unchanged (4.52% and 9.71%).
