@@ -229,7 +229,9 @@ def point_name(vdd, temp):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--point", action="store_true",
+                        help="the corner's own point only, with no read bench, drift table or spread")
+    args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
@@ -266,7 +268,9 @@ def main(argv=None):
             figures["circuit_replica_ns"] = own["t_replica_circuit"] * 1e9
         record = {"corner": corner, "vdd": vdd, "temp": temp, "sampled": sampled,
                   "points": [summary(own)]}
-        if sampled:
+        if args.point:
+            pass
+        elif sampled:
             sweep = corner in BER_CORNERS and os.environ.get("SIGNOFF_SEED") == BER_SEED
             figures.update(sampled_figures(run, own, sweep, vdd, temp, record))
         else:

@@ -296,11 +296,18 @@ The whole check, as CI runs it, is `bash .ci/run`. It installs what it uses, bui
 runs the tests and the rule check, then `signoff run` on each configuration in `signoff/`
 with one simulation per core, and prints the pending list and its own wall time.
 
-Two more runs stay outside CI, because they are long. `make crossings` runs each block's
+`make logic` runs the logic bench and the reset test of ctrl, and `make flow` takes ctrl
+through the stock OpenROAD flow, as the sign-off does.
+
+Three more runs stay outside CI, because they are long. `make crossings` runs each block's
 shortest bench at the crossings of process, supply and temperature and writes
 `doc/crossings.rst`. `make corners-standin` reruns the macro points whose runs stop on a
 NaN iterate, with the PSP terminal voltages clamped during Newton, and writes
-`doc/corners_standin.rst`.
+`doc/corners_standin.rst`. `make datasheet` runs the model, read and leakage benches at
+the points that the datasheet's plots need and draws them (`doc/plot_datasheet.py`).
+
+The datasheet, `doc/datasheet.rst`, is what you read first to use the macro: pins,
+cycle, operating range and electrical characteristics.
 
 ## Layout of the tree
 
