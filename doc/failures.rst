@@ -597,3 +597,21 @@ Fix
    tied to its input and settles at its own switching point. Against the DC sweep of the
    same samples, the trip sigma was 4.93 mV against 5.11 mV at tt and 6.62 mV against
    6.71 mV at sf, 0.9 V, -40 C, and the read-current sigma was unchanged (4.52% and 9.71%).
+
+Sign-off time with the model
+----------------------------
+
+Symptom
+   ``bash .ci/run`` on a clean clone of 7a45205 took 4,653 s, within the limit of 90
+   minutes but over the aim of 60 (3,563 s before the model, logic bench and flow).
+Cause
+   The model bench adds five runs without mismatch of about 400 to 500 s of CPU each
+   (the read bench's deck and four drift points beside the corner's own), ten sampled
+   runs of 60 to 150 s, and two supply sweeps of about 700 s in the first samples at tt
+   and ss. The planted faults run after the rows, one after another, and took 615 s.
+   An earlier run on e31de24, whose keeper fault reran the whole model bench, spent
+   646 s on faults.
+Fix
+   The keeper fault reruns a short bench of the corner's own point (``model_point``,
+   66 s at ss). Not fixed: the sweeps and the drift points could move to a make target,
+   but the model bench prints them as its figures, so they stay in CI.

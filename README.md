@@ -79,10 +79,11 @@ READY record and checks all 512 read bits 1 ns before each following rising edge
 ## Results
 
 Each figure names the run that made it. "CI run" is the `signoff run` of each
-configuration inside `bash .ci/run` on a clean clone of commit ecaaae5, whose netlists
-and benches are those described here. It simulates the extracted array in every bench
-that holds it, so "extracted" below means the extracted array with the periphery on its
-schematic and estimated control wires. No model exists yet.
+configuration inside `bash .ci/run` on a clean clone of commit 7a45205, whose netlists,
+benches, model, logic and flow are those described here. It simulates the extracted
+array in every bench that holds it, so "extracted" below means the extracted array with
+the periphery on its schematic and estimated control wires. "Model" figures come from
+`bigstrobe/model.py`, whose parameters are block simulations of the same run and corner.
 
 | row | limit | figure | run | source |
 |---|---|---|---|---|
@@ -97,24 +98,36 @@ schematic and estimated control wires. No model exists yet.
 | standby_leakage_array | <= 1.5 nA/bit | 1.013 nA per bit | CI run, array bench, ff, 1.32 V, 85 C | extracted |
 | power | <= 300 uW | 177.5 uW | CI run, power bench, tt | extracted |
 | trip_offset_sigma | reported | 6.8 mV at tt, at most 9.2 mV | CI run, trip bench, 30 samples, 5 corners | schematic |
+| model_agreement | <= 15% | 5.25% at ff, 4.08% at fs, 1.89% at ss, 1.82% at sf, 0.97% at tt | CI run, model bench against the read bench's circuit in the same run | model against extracted |
+| logic_bench | 0 failures | 0 of 152 checks | CI run, logic bench | RTL in Icarus |
+| logic_reset | 0 unknown | 0 of 348 output bits | CI run, logic bench | RTL in Icarus |
+| flow_setup_slow, flow_hold_slow | >= 0 ns | 1.330 ns, 0.194 ns | CI run, flow bench, 10 ns clock, 5% derate | routed netlist, extracted RC |
+| flow_setup_fast, flow_hold_fast | >= 0 ns | 1.895 ns, 0.073 ns | CI run, flow bench, same run | routed netlist, extracted RC |
+| flow_route | 0 violations | 0 | CI run, flow bench | routed layout |
 | strobe_once (own) | 0 cycles | 0 at tt and at the 4 corner points whose runs end | CI run, macro bench | extracted |
 | unselected_wordline (own) | <= 10% of VDD | 4.28% at tt, at most 4.83% (ff, 0.9 V, 85 C) at the corner points whose runs end | CI run, macro bench | extracted |
 | read_replica_extracted (own) | >= 1 tap | 6.61 taps at least (fs), code 4 to 7 at the five corners | CI run, replica bench | extracted |
 | read_replica_q (own) | 0 errors | 0 at the five corners | CI run, replica bench | extracted |
 | read_replica_mismatch (own) | >= 1 tap | 7.02 taps (5.36 ns), smallest of 30 samples, code 5 to 8 | CI run, replica bench, ss, 0.9 V, -40 C | extracted |
 | drift_reads_cold, drift_reads_hot (own) | 0 errors | 0 at ss and ff, both ways | CI run, drift bench | extracted |
+| model_margin_sigma (own) | >= 7 sigma | 64.2 sigma at least (ss), 65.7 at sf, 104.5 at fs, 125.7 at tt, 148.0 at ff; read-current sigma 3.2 to 10.7%, trip sigma 4.9 to 13.3 mV | CI run, model bench, 2 mismatch samples at each corner | model |
+| model_margin_slow (own) | >= 1 tap | 8.99 taps (6.20 ns, code 6) | CI run, model_point bench, ss, 0.9 V, -40 C | model |
+| model_drift_margin (own) | >= 0 ns | 0.894 ns at least (ff), 1.00 to 1.41 ns at the other corners | CI run, model bench | model |
 
-The `.ci/run` of these figures took 5,638 s, of which the sign-off of `signoff/bigstrobe.toml`
-took about 5,590 s (its rows 5,349 s), with four to seven stand-in runs of
-`make corners-standin` sharing the eight cores for its last 80 minutes. The CI run of b8de355,
-with nothing else on the machine, took 3,563 s in all.
-The planted faults were caught: the short keeper (`tests/faults/short_keeper.patch`)
-failed `read_replica_extracted`, and the substrate ties of the first row only
-(`tests/faults/ties_first_row_only.patch`) failed the own LU.b check.
+The `.ci/run` of these figures took 4,653 s with nothing else on the machine, of which the
+sign-off's rows took 3,991 s and its planted faults 615 s. The
+planted faults were caught: the short keeper (`tests/faults/short_keeper.patch`) failed
+`read_replica_extracted`, the keeper drawn with width and length swapped
+(`tests/faults/keeper_swapped.patch`) failed `model_margin_slow` (the model's margin
+went to -15.4 taps, no column reaching the trip), the state machine that forgets its
+margin tap (`tests/faults/no_margin_tap.patch`) failed `logic_bench`, and the substrate
+ties of the first row only (`tests/faults/ties_first_row_only.patch`) failed the own
+LU.b check.
 
 ### Calibration and cost of every macro run
 
-The code is the one the macro calibrated, read at the end of each run of the CI run. Every
+The code is the one the macro calibrated, read at the end of each run of the CI run on
+ecaaae5, whose macro runs are those of this release. Every
 run but ss, 0.9 V, 85 C had finished its calibration before it ended or stopped. A stop
 is "time step too small" after a NaN iterate (Design failures, "NaN iterates after the
 read foot"). CPU is ngspice's analysis time with eight sign-off runs and four to seven
