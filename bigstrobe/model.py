@@ -7,15 +7,11 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 from scipy.special import log_ndtr
 
-from bigstrobe.replica_read import net_capacitance, printed_values
-from bigstrobe import model_blocks
+from bigstrobe import model_blocks, replica_read
+from bigstrobe.replica_read import SPEC_TEMP, SPEC_VDD, TAPS, net_capacitance, signoff_environment
 
-TAPS = 16
-SPEC_VDD = (0.9, 1.32)
-SPEC_TEMP = (-40.0, 85.0)
 BER_VDD = (0.8, 0.9, 1.0, 1.1, 1.2, 1.32)
 
 # The supply sweep costs six sets of block runs, so it runs in the first mismatch sample
@@ -39,6 +35,11 @@ def discharge_time(c_rbl, vdd, v_trip, i_read, i_keeper, i_leak):
     if i_net <= 0.0:
         return math.inf
     return c_rbl * (vdd - v_trip) / i_net
+
+
+def net_current(column):
+    """Read current of a column less its keeper's and idle cells' currents."""
+    return column["i_read"] - column["i_keeper"] - column["i_leak"]
 
 
 def access_time(column):
@@ -69,12 +70,8 @@ def strobe_time(t_fixed, code, t_tap):
 
 def calibrated_code(t_fixed, t_tap, t_replica):
     """First code whose strobe follows the replica crossing, plus one, and the fail flag."""
-    for code in range(TAPS):
-        if strobe_time(t_fixed, code, t_tap) > t_replica:
-            if code == TAPS - 1:
-                return TAPS - 1, True
-            return code + 1, False
-    return TAPS - 1, True
+    strobes = [strobe_time(t_fixed, code, t_tap) for code in range(TAPS)]
+    return replica_read.calibrated_code(strobes, 0.0, t_replica)
 
 
 def strobe_margin(t_fixed, code, t_tap, access):
@@ -89,7 +86,7 @@ def access_sigma(column, sigma_read, sigma_trip):
 
     From t = C (VDD - Vtrip) / I: dt/dI = -t / I and dt/dVtrip = -C / I.
     """
-    i_net = column["i_read"] - column["i_keeper"] - column["i_leak"]
+    i_net = net_current(column)
     if i_net <= 0.0:
         return math.inf
     swing = column["vdd"] - column["v_trip"]
@@ -184,8 +181,7 @@ def idle_leak(draw_idle, i_keeper):
 
 
 def net_slope(column):
-    i_net = column["i_read"] - column["i_keeper"] - column["i_leak"]
-    return max(i_net, 0.0) / column["c_rbl"]
+    return max(net_current(column), 0.0) / column["c_rbl"]
 
 
 # figures
@@ -218,11 +214,6 @@ def summary(point):
     return record
 
 
-def drift_points(process_points):
-    return {name: {"t_fixed": p["t_fixed"], "t_tap": p["t_tap"], "t_replica": p["t_replica"],
-                   "access": p["access"]} for name, p in process_points.items()}
-
-
 def point_name(vdd, temp):
     return f"{vdd:g} V {temp:g} C"
 
@@ -232,15 +223,11 @@ def main(argv=None):
     parser.add_argument("--point", action="store_true",
                         help="the corner's own point only, with no read bench, drift table or spread")
     args = parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        sys.exit(f"model: signoff environment incomplete: {error}")
+    folder, header, netlist, vdd, temp = signoff_environment("model")
+    folder, header, netlist = Path(folder), Path(header), Path(netlist)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        sys.exit("model: signoff environment incomplete: SIGNOFF_CORNER")
 
     try:
         header_text = header.read_text()
@@ -268,12 +255,10 @@ def main(argv=None):
             figures["circuit_replica_ns"] = own["t_replica_circuit"] * 1e9
         record = {"corner": corner, "vdd": vdd, "temp": temp, "sampled": sampled,
                   "points": [summary(own)]}
-        if args.point:
-            pass
-        elif sampled:
+        if sampled and not args.point:
             sweep = corner in BER_CORNERS and os.environ.get("SIGNOFF_SEED") == BER_SEED
             figures.update(sampled_figures(run, own, sweep, vdd, temp, record))
-        else:
+        elif not args.point:
             figures.update(corner_figures(run, own, vdd, temp, record))
 
         # Keep the run's points beside its logs for the datasheet's plots.
@@ -312,7 +297,7 @@ def corner_figures(run, own, vdd, temp, record):
                 points[name] = parameters(run, supply, corner_temp)
                 report_point(name, points[name])
                 record["points"].append(summary(points[name]))
-    table = drift_table(drift_points(points))
+    table = drift_table(points)
     print("model: drift table (model figure): code found at, used at, margin", file=sys.stderr)
     record["drift"] = []
     for (found_at, used_at), (code, margin) in table.items():

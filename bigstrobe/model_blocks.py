@@ -1,16 +1,13 @@
 """Block simulations that give the read timing model its parameters."""
 
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from bigstrobe.replica_read import printed_values
-
-ROOT = Path(os.environ.get("ROOT", str(Path(__file__).resolve().parents[1])))
+from bigstrobe.replica_read import ROOT, TAPS, printed_values
 
 # nearest and farthest column from the sense amplifiers' strobe buffer
 COLUMNS = (0, 15)
@@ -23,7 +20,6 @@ SETTLED = 0.1e-9
 
 # start of the charge ramp and end of its hold at the trip, after the write bitlines charge
 RAMP = (2e-9, 4.5e-9)
-TAPS = 16
 
 
 def swing_points(vdd, v_trip, steps=STEPS):
@@ -157,6 +153,15 @@ def bitline_figures(time, volts, current, ends, vdd, v_trip, clock, wordline):
             "draw_idle": float(np.mean(low)), "t_wl": float(onset)}
 
 
+def decoder(read, calibrate, strobe):
+    """The row decoder with its control wires, row 15 addressed, no write."""
+    rwl = " ".join(f"RWL{row}" for row in range(16))
+    wwl = " ".join(f"WWL{row}" for row in range(16))
+    return (f"xdec CLK VDD VDD VDD VDD {read} 0 {calibrate} {strobe} {rwl} {wwl}\n"
+            "+ RWL_REP PCH_B WPCH_B WEN BIAS_EN STROBE_RD FOOT_EN VDD 0 row_decoder\n"
+            f"xwires RWL_REP {strobe} STROBE_RD PCH_B WPCH_B WEN FOOT_EN 0 wire_loads")
+
+
 class BlockRun:
     """The block decks of one corner, run one after another in one folder."""
 
@@ -228,16 +233,12 @@ echo sweep_done = 1"""
         knots, ends, fall = staircase(vdd, v_trip)
         steps = " ".join(f"{t * 1e9:.3f}n {v:.6f}" for t, v in knots)
         read, calibrate = ("VDD", "0") if access == "read" else ("0", "VDD")
-        rwl = " ".join(f"RWL{row}" for row in range(16))
-        wwl = " ".join(f"WWL{row}" for row in range(16))
         lines = [
             f"vdd VDD 0 {vdd}",
             f"vsrc BLX 0 pwl({steps})",
             f"vclk CLK_SRC 0 pwl(0 {vdd} {fall * 1e9:.3f}n {vdd} {fall * 1e9 + 0.2:.3f}n 0)",
             "rclk CLK_SRC CLK 500",
-            f"xdec CLK VDD VDD VDD VDD {read} 0 {calibrate} 0 {rwl} {wwl}",
-            "+ RWL_REP PCH_B WPCH_B WEN BIAS_EN STROBE_RD FOOT_EN VDD 0 row_decoder",
-            "xwires RWL_REP 0 STROBE_RD PCH_B WPCH_B WEN FOOT_EN 0 wire_loads",
+            decoder(read, calibrate, "0"),
             body,
         ]
         meters = " ".join(f"i(vm{probe})" for probe in probes)
@@ -326,18 +327,14 @@ xreplica RWL_REP VDD 0 REPQ RBLR VDD 0 replica_column"""
     def strobe(self, vdd, temp):
         name = f"strobe_{self.tag(vdd, temp)}"
         fall = 20e-9
-        rwl = " ".join(f"RWL{row}" for row in range(16))
-        wwl = " ".join(f"WWL{row}" for row in range(16))
         # Power up from zero rather than solve an operating point, where a PSP iterate
         # turned NaN at 0.8 V in one mismatch sample.
         body = f"""vdd VDD 0 pwl(0 0 1n {vdd})
 vclk CLK_SRC 0 pwl(0 0 1n {vdd} {fall * 1e9:g}n {vdd} {fall * 1e9 + 0.2:g}n 0)
 rclk CLK_SRC CLK 500
-xdec CLK VDD VDD VDD VDD 0 0 VDD STROBE {rwl} {wwl}
-+ RWL_REP PCH_B WPCH_B WEN BIAS_EN STROBE_RD FOOT_EN VDD 0 row_decoder
+{decoder("0", "VDD", "STROBE")}
 xreplica RWL_REP PCH_B STROBE REPQ RBLR VDD 0 replica_column
-xdelay RWL_REP VDD VDD VDD VDD BIAS_EN PCH_B STROBE VDD 0 delay_line
-xwires RWL_REP STROBE STROBE_RD PCH_B WPCH_B WEN FOOT_EN 0 wire_loads"""
+xdelay RWL_REP VDD VDD VDD VDD BIAS_EN PCH_B STROBE VDD 0 delay_line"""
         half = vdd / 2
         control = [f"tran 1n {fall + 60e-9:.4e} uic",
                    f"meas tran t_launch when v(RWL_REP)={half:.6f} td={fall:.4e} rise=1",

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+ROOT = Path(os.environ.get("ROOT", str(Path(__file__).resolve().parents[1])))
 TAPS = 16
 SPEC_VDD = (0.9, 1.32)
 SPEC_TEMP = (-40.0, 85.0)
@@ -147,7 +148,7 @@ def control(calibrate):
 
 def deck(header, netlist, replica_wire, vdd, temp, calibrate, code=TAPS - 1):
     """A whole deck at one supply and temperature."""
-    root = os.environ.get("ROOT", str(Path(__file__).resolve().parents[1]))
+    root = ROOT
     return f"""bigstrobe read path against the replica
 .include {header}
 .include {netlist}
@@ -236,19 +237,21 @@ def run(folder, header, netlist_path, vdd, temp, calibrate_vdd, calibrate_temp):
     }
 
 
+def signoff_environment(tool):
+    """Run folder, header, netlist, supply and temperature that signoff gives a command."""
+    try:
+        return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except (KeyError, ValueError) as error:
+        sys.exit(f"{tool}: signoff environment incomplete: {error}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--drift", action="store_true",
                         help="calibrate at the opposite supply and temperature extreme")
     args = parser.parse_args(argv)
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        sys.exit(f"replica_read: signoff environment incomplete: {error}")
+    folder, header, netlist, vdd, temp = signoff_environment("replica_read")
 
     calibrate_vdd, calibrate_temp = vdd, temp
     if args.drift:
