@@ -16,6 +16,11 @@ SPEC_TEMP = (-40.0, 85.0)
 EDGE_NS = 5.0
 PERIOD_NS = 50.0
 STOP_NS = 55.0
+FALL_NS = EDGE_NS + PERIOD_NS / 2
+
+# Q is sampled and its crossing searched from 1 ns before the falling clock, so a flop
+# settling after the start is never taken for the read.
+SETTLED_NS = FALL_NS - 1.0
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -78,6 +83,29 @@ def calibrated_code(tap_times, strobe_delay, replica_time):
     return TAPS - 1, True
 
 
+def output_delays(read, vdd):
+    """Times from RWL15 and from the falling clock to Q15 reading 1 and Q14 reading 0, in s."""
+    for name in ("t_wordline", "t_clock", "q_one_before", "q_zero_before"):
+        if name not in read:
+            raise ValueError(f"read: no {name}")
+    if read["q_one_before"] > vdd / 2 or read["q_zero_before"] < vdd / 2:
+        raise ValueError("read: Q15 not low or Q14 not high before the read, so no edge can be timed")
+
+    # A Q that never switches is late by the whole window, as the sense output.
+    delays = {}
+    for bit in ("one", "zero"):
+        edge = read.get(f"t_q_{bit}", STOP_NS * 1e-9)
+        if edge <= max(read["t_wordline"], read["t_clock"]):
+            raise ValueError(f"read: Q of the {bit} crosses before the wordline or the clock")
+        delays[f"rwl_to_q_{bit}"] = edge - read["t_wordline"]
+        delays[f"clk_to_q_{bit}"] = edge - read["t_clock"]
+
+    # The figures are the slower of the two reads.
+    delays["rwl_to_q"] = max(delays["rwl_to_q_one"], delays["rwl_to_q_zero"])
+    delays["clk_to_q"] = max(delays["clk_to_q_one"], delays["clk_to_q_zero"])
+    return delays
+
+
 def opposite(value, ends):
     """The other end of a range, for a point at one of its ends."""
     return ends[0] + ends[1] - value
@@ -137,13 +165,35 @@ def control(calibrate):
             "print " + " ".join(f"t_tap{k}" for k in range(TAPS)),
             "print t_replica",
         ])
+
+    # Print each measure that may fail on a line of its own, since ngspice drops a whole
+    # print line when one of its vectors is missing.
     return "\n".join(common + [
         "meas tran t_wordline when v(xmacro.rwl15)=$&vh rise=1",
         "meas tran t_sense when v(xmacro.so15)=$&vh rise=1",
         f"meas tran q_one find v(Q15) at={STOP_NS - 1}n",
         f"meas tran q_zero find v(Q14) at={STOP_NS - 1}n",
-        "print t_wordline t_sense q_one q_zero",
+        "print t_wordline q_one q_zero",
+        "print t_sense",
+        "meas tran t_clock when v(CLK)=$&vh fall=1",
+        f"meas tran q_one_before find v(Q15) at={SETTLED_NS}n",
+        f"meas tran q_zero_before find v(Q14) at={SETTLED_NS}n",
+        f"meas tran t_q_one when v(Q15)=$&vh rise=1 td={SETTLED_NS}n",
+        f"meas tran t_q_zero when v(Q14)=$&vh fall=1 td={SETTLED_NS}n",
+        "print t_clock q_one_before q_zero_before",
+        "print t_q_one",
+        "print t_q_zero",
     ])
+
+
+# Column 14 starts with a 1 on Q, so its read of a 0 has an edge to time. Every node of
+# both latches and of the strobe buffer is set, because a latch set on one side only can
+# lose its state in the first steps.
+ZERO_READ_STATE = """
+.ic v(xmacro.xsense14.m1)=0 v(xmacro.xsense14.m2)={vdd} v(xmacro.xsense14.mf)=0
+.ic v(xmacro.xsense14.s1)=0 v(xmacro.xsense14.s2)={vdd} v(xmacro.xsense14.sf)=0
+.ic v(xmacro.xsense14.clkb)={vdd} v(xmacro.xsense14.clk)=0 v(Q14)={vdd}
+"""
 
 
 def deck(header, netlist, replica_wire, vdd, temp, calibrate, code=TAPS - 1):
@@ -163,7 +213,7 @@ def deck(header, netlist, replica_wire, vdd, temp, calibrate, code=TAPS - 1):
 .include {root}/tests/cases/read_state.sp
 .ic v(xmacro.xsense15.s1)={{vdd}} v(xmacro.xsense15.m1)=0
 .ic v(xmacro.xdelay.lq)=0 v(xmacro.xdelay.lqb)={{vdd}}
-
+{"" if calibrate else ZERO_READ_STATE}
 * Keep the configuration's reltol: at 1e-3 the calibration access stopped on a NaN
 * iterate at ss and fs, 0.9 V.
 .option gmin=1e-10
@@ -218,12 +268,14 @@ def run(folder, header, netlist_path, vdd, temp, calibrate_vdd, calibrate_temp):
 
     # read row 15 with that code
     read = simulate(folder, "read", deck(header, netlist_path, replica_wire, vdd, temp, False, code),
-                    ["t_launch", "t_strobe", "t_wordline", "q_one", "q_zero"])
+                    ["t_launch", "t_strobe", "t_wordline", "q_one", "q_zero",
+                     "t_clock", "q_one_before", "q_zero_before"])
 
     # A sense output that never rises is late by the whole window.
     sense = read.get("t_sense", STOP_NS * 1e-9)
     lead = read["t_strobe"] - sense
     errors = int(read["q_one"] < vdd / 2) + int(read["q_zero"] > vdd / 2)
+    delays = output_delays(read, vdd)
     return {
         "code": code,
         "cal_fail": int(failed),
@@ -234,6 +286,12 @@ def run(folder, header, netlist_path, vdd, temp, calibrate_vdd, calibrate_temp):
         "so_lead_ns": lead * 1e9,
         "so_lead_taps": lead / tap,
         "read_errors": errors,
+        "rwl_to_q_ns": delays["rwl_to_q"] * 1e9,
+        "clk_to_q_ns": delays["clk_to_q"] * 1e9,
+        "rwl_to_q_one_ns": delays["rwl_to_q_one"] * 1e9,
+        "rwl_to_q_zero_ns": delays["rwl_to_q_zero"] * 1e9,
+        "clk_to_q_one_ns": delays["clk_to_q_one"] * 1e9,
+        "clk_to_q_zero_ns": delays["clk_to_q_zero"] * 1e9,
     }
 
 

@@ -131,3 +131,106 @@ def test_garbled_simulation_fails(monkeypatch, tmp_path):
     Result.returncode = 1
     with pytest.raises(RuntimeError):
         replica_read.simulate(tmp_path, "calibrate", "deck", ["t_launch", "t_strobe"])
+
+
+def read_values(one=36.0e-9, zero=35.5e-9):
+    values = {"t_clock": 30.1e-9, "t_wordline": 31.4e-9, "q_one_before": 0.0, "q_zero_before": 0.9}
+    if one is not None:
+        values["t_q_one"] = one
+    if zero is not None:
+        values["t_q_zero"] = zero
+    return values
+
+
+def test_output_delays_take_the_slower_read():
+    print("checking RWL and clock to Q, the 1 slower")
+    delays = replica_read.output_delays(read_values(), 0.9)
+    assert delays["rwl_to_q_one"] == pytest.approx(4.6e-9)
+    assert delays["rwl_to_q_zero"] == pytest.approx(4.1e-9)
+    assert delays["clk_to_q_one"] == pytest.approx(5.9e-9)
+    assert delays["clk_to_q_zero"] == pytest.approx(5.4e-9)
+    assert delays["rwl_to_q"] == pytest.approx(4.6e-9)
+    assert delays["clk_to_q"] == pytest.approx(5.9e-9)
+
+    print("checking the same with the 0 slower")
+    delays = replica_read.output_delays(read_values(one=35.5e-9, zero=36.0e-9), 0.9)
+    assert delays["rwl_to_q"] == pytest.approx(4.6e-9)
+    assert delays["clk_to_q"] == pytest.approx(5.9e-9)
+    assert delays["clk_to_q_one"] == pytest.approx(5.4e-9)
+
+
+def test_output_that_never_switches_is_late_by_the_window():
+    print("checking a Q15 that never rises")
+    delays = replica_read.output_delays(read_values(one=None), 0.9)
+    assert delays["clk_to_q"] == pytest.approx(replica_read.STOP_NS * 1e-9 - 30.1e-9)
+    assert delays["clk_to_q_zero"] == pytest.approx(5.4e-9)
+
+
+def test_output_delays_reject_bad_reads():
+    print("checking missing triggers, wrong start levels and early crossings")
+    for name in ("t_clock", "t_wordline", "q_one_before", "q_zero_before"):
+        values = read_values()
+        del values[name]
+        with pytest.raises(ValueError):
+            replica_read.output_delays(values, 0.9)
+    for name, level in (("q_one_before", 0.8), ("q_zero_before", 0.1)):
+        values = read_values()
+        values[name] = level
+        with pytest.raises(ValueError):
+            replica_read.output_delays(values, 0.9)
+    with pytest.raises(ValueError):
+        replica_read.output_delays(read_values(zero=31.0e-9), 0.9)
+
+
+def test_read_measures_the_right_edges():
+    print("checking the read deck's edges")
+    lines = replica_read.control(False).splitlines()
+    assert "meas tran t_clock when v(CLK)=$&vh fall=1" in lines
+    assert any(line.startswith("meas tran t_q_one when v(Q15)=$&vh rise=1 td=") for line in lines)
+    assert any(line.startswith("meas tran t_q_zero when v(Q14)=$&vh fall=1 td=") for line in lines)
+    assert "t_q_one" not in replica_read.control(True)
+
+    print("checking that a measure which may fail is printed alone")
+    for name in ("t_sense", "t_q_one", "t_q_zero"):
+        assert f"print {name}" in lines
+
+    print("checking that only the read starts Q14 high")
+    read = replica_read.deck("header", "netlist", 1e-14, 0.9, -40.0, False, 5)
+    calibration = replica_read.deck("header", "netlist", 1e-14, 0.9, -40.0, True)
+    assert "v(xmacro.xsense14.s1)=0" in read and "v(Q14)={vdd}" in read
+    assert "xsense14" not in calibration
+
+
+def test_run_prints_output_delays(monkeypatch, tmp_path):
+    print("checking the figures of a whole run from canned logs")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt array16x16 RBL15 VSS\nC1 RBL15 VSS 11f\n.ends array16x16\n")
+    taps = "".join(f"t_tap{k} = {10e-9 + 0.5e-9 * k:.6e}\n" for k in range(16))
+    logs = {
+        "calibrate.sp": "t_launch = 10e-9\nt_strobe = 18e-9\nt_replica = 12.2e-9\n" + taps,
+        "read.sp": ("t_launch = 31.1e-9\nt_strobe = 35e-9\nt_wordline = 31.4e-9\n"
+                    "t_sense = 33e-9\nq_one = 0.9\nq_zero = 0\nt_clock = 30.1e-9\n"
+                    "q_one_before = 0\nq_zero_before = 0.9\nt_q_one = 36e-9\nt_q_zero = 36.5e-9\n"),
+    }
+
+    class Result:
+        returncode = 0
+        stderr = ""
+
+        def __init__(self, deck):
+            self.stdout = logs[deck]
+
+    monkeypatch.setattr(replica_read.subprocess, "run", lambda command, **kwargs: Result(command[-1]))
+    figures = replica_read.run(tmp_path, "header", netlist, 0.9, -40.0, 0.9, -40.0)
+    assert figures["code"] == 5
+    assert figures["read_errors"] == 0
+    assert figures["rwl_to_q_ns"] == pytest.approx(5.1)
+    assert figures["clk_to_q_ns"] == pytest.approx(6.4)
+    assert figures["rwl_to_q_one_ns"] == pytest.approx(4.6)
+    assert figures["clk_to_q_zero_ns"] == pytest.approx(6.4)
+    assert figures["so_lead_taps"] == pytest.approx(4.0)
+
+    print("checking a read log without the clock edge")
+    logs["read.sp"] = logs["read.sp"].replace("t_clock = 30.1e-9\n", "")
+    with pytest.raises(RuntimeError):
+        replica_read.run(tmp_path, "header", netlist, 0.9, -40.0, 0.9, -40.0)
