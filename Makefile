@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: setup all tables array stimulus ctrl driver logic flow generated-check test rules macro layout crossings standin-clamp corners-standin datasheet clean
+.PHONY: setup all tables array stimulus ctrl driver logic flow generated-check test rules macro fast layout crossings standin-clamp corners-standin datasheet clean
 
 all: tables array stimulus ctrl driver layout
 
@@ -19,10 +19,11 @@ array: cells/array16x16.sp
 cells/array16x16.sp: scripts/array_netlist.py
 	$(PYTHON) scripts/array_netlist.py > $@
 
-stimulus: tests/cases/macro_stimulus.sp tests/cases/power_stimulus.sp tests/cases/read_state.sp
+stimulus: tests/cases/macro_stimulus.sp tests/cases/fast_stimulus.sp tests/cases/power_stimulus.sp tests/cases/read_state.sp
 
-tests/cases/macro_stimulus.sp tests/cases/power_stimulus.sp tests/cases/read_state.sp: bigstrobe/pattern.py
+tests/cases/macro_stimulus.sp tests/cases/fast_stimulus.sp tests/cases/power_stimulus.sp tests/cases/read_state.sp: bigstrobe/pattern.py
 	$(PYTHON) -m bigstrobe.pattern macro > tests/cases/macro_stimulus.sp
+	$(PYTHON) -m bigstrobe.pattern fast > tests/cases/fast_stimulus.sp
 	$(PYTHON) -m bigstrobe.pattern power > tests/cases/power_stimulus.sp
 	$(PYTHON) -m bigstrobe.pattern read > tests/cases/read_state.sp
 
@@ -31,10 +32,12 @@ generated-check:
 	mkdir -p $(BUILD)/generated
 	$(PYTHON) scripts/array_netlist.py > $(BUILD)/generated/array16x16.sp
 	$(PYTHON) -m bigstrobe.pattern macro > $(BUILD)/generated/macro_stimulus.sp
+	$(PYTHON) -m bigstrobe.pattern fast > $(BUILD)/generated/fast_stimulus.sp
 	$(PYTHON) -m bigstrobe.pattern power > $(BUILD)/generated/power_stimulus.sp
 	$(PYTHON) -m bigstrobe.pattern read > $(BUILD)/generated/read_state.sp
 	diff -q $(BUILD)/generated/array16x16.sp cells/array16x16.sp
 	diff -q $(BUILD)/generated/macro_stimulus.sp tests/cases/macro_stimulus.sp
+	diff -q $(BUILD)/generated/fast_stimulus.sp tests/cases/fast_stimulus.sp
 	diff -q $(BUILD)/generated/power_stimulus.sp tests/cases/power_stimulus.sp
 	diff -q $(BUILD)/generated/read_state.sp tests/cases/read_state.sp
 
@@ -67,6 +70,10 @@ layout:
 # the main job: the typical macro run
 macro: setup all
 	signoff sim signoff/bigstrobe.toml macro --corner tt --at vdd=1.2 --at temp=27
+
+# the same pattern at 100 MHz on the macro deck, outside CI
+fast: setup all
+	signoff sim signoff/bigstrobe.toml macro -D macro_deck=fast --corner tt --at vdd=1.2 --at temp=27 --out $(BUILD)/fast
 
 # each block's shortest bench at the crossings, outside CI
 crossings: all

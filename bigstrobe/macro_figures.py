@@ -54,6 +54,22 @@ def strobe_faults(schedule, rows, vdd):
     return faults
 
 
+def clock_period_ns(rows, vdd):
+    """Clock period of the run from its record, in ns: the median time between rising edges.
+
+    rows are (time, strobe, CLK) records.
+    """
+    edges = []
+    for previous, row in zip(rows, rows[1:]):
+        if previous[2] <= vdd / 2 < row[2]:
+            fraction = (vdd / 2 - previous[2]) / (row[2] - previous[2])
+            edges.append(previous[0] + fraction * (row[0] - previous[0]))
+    if len(edges) < 3:
+        raise ValueError("fewer than three rising clock edges in the record")
+    gaps = sorted(b - a for a, b in zip(edges, edges[1:]))
+    return round(gaps[len(gaps) // 2] * 1e9, 1)
+
+
 def cpu_seconds(log_path):
     """CPU seconds of the analysis, from the rusage line of the deck's log."""
     with open(log_path, errors="replace") as handle:
@@ -71,11 +87,15 @@ def main(argv=None):
     if "SIGNOFF_VDD" not in os.environ:
         sys.exit("macro_figures: SIGNOFF_VDD is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    strobe_rows = pattern.read_table(os.path.join(args.dir, "strobe.txt"), 2)
     if args.which == "macro":
+        # The same deck runs at 20 MHz in the sign-off and at 100 MHz in make fast.
+        period = clock_period_ns(strobe_rows, vdd)
+        print(f"clock_period_ns = {period:g}")
         ready_rows = pattern.read_table(os.path.join(args.dir, "ready.txt"), 1)
-        start = pattern.pattern_start(ready_rows, vdd)
+        start = pattern.pattern_start(ready_rows, vdd, period)
         print(f"pattern_start_cycle = {start}")
-        schedule = pattern.macro_schedule(start_cycle=start)
+        schedule = pattern.macro_schedule(period_ns=period, start_cycle=start)
     else:
         schedule = pattern.power_schedule()
 
@@ -90,7 +110,6 @@ def main(argv=None):
     highest = unselected_wordline_max(schedule, wl_rows)
     print(f"unselected_wl_max_v = {highest:.4f}")
     print(f"unselected_wl_pct = {100 * highest / vdd:.2f}")
-    strobe_rows = pattern.read_table(os.path.join(args.dir, "strobe.txt"), 2)
     print(f"strobe_faults = {strobe_faults(schedule, strobe_rows, vdd)}")
     print(f"cpu_seconds = {cpu_seconds(os.path.join(args.dir, 'run.log')):.1f}")
 

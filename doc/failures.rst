@@ -615,3 +615,37 @@ Fix
    The keeper fault reruns a short bench of the corner's own point (``model_point``,
    66 s at ss). Not fixed: the sweeps and the drift points could move to a make target,
    but the model bench prints them as its figures, so they stay in CI.
+
+Replica flop start state
+------------------------
+
+Symptom
+   With the replica sense's clock pin tied to ground (the planted fault
+   ``tests/faults/replica_clock_cut.patch``), the calibration run at tt, 1.2 V, 27 C still
+   ended at code 7 in 10 clocks with CAL_FAIL low, so every calibration row passed. The
+   flop's record showed two faults. Its slave went from the ``.ic`` state (s1 at 0,
+   REP_Q at 1) to s1 at VDD within 0.2 ns of the start. Later, while its pass gate was
+   off, the slave flipped in one accepted step from 476.8 to 477.5 ns (0.68 ns) and back
+   from 526.9 to 527.7 ns (0.83 ns), in both steps together with the master, whose m1
+   fell from 0.84 to 0.22 V and from 0.95 to 0.23 V. No device drives the slave there.
+   (``signoff sim ... calibration --corner tt`` on a copy with the patch applied, flop
+   nodes saved.)
+Cause
+   The deck set s1 and m1 alone. Under ``uic`` every other node starts at 0 V, so s2 at
+   0 V turned the slave's feedback inverter on towards VDD, and the feedback node sf
+   pulled s1 up through the hold gate within the first steps. The later flips are a
+   numerical effect of large steps. With the pass gate off the slave is a bistable pair
+   whose only link to the switching master is the off gate's capacitance. Over a 0.7 ns
+   step the companion conductance of that capacitance is small against the latch's loop
+   gain, so the discretised equations have two stable roots, and Newton, which starts
+   from a predictor that the master's edge has moved, can settle in the other one. The
+   kit's PSP in OSDI has no voltage limiting, and ``set xtrtol=7`` widens the truncation
+   error that the step control accepts, so such a step is not refused. This cause was
+   read from the record and the solver's rules. No smaller deck reproduced it.
+Fix
+   The macro and calibration decks share ``benches/macro_core.sp``, which sets both sides
+   and the feedback node of each latch of the replica flop (m1, m2, mf, s1, s2, sf). With
+   the patch applied, REP_Q then held at 1.2 V from 0.1 ns to the end of the run, and the
+   search ended at its first access with code 1 in 4 clocks, so the ``calibration_code``
+   row fails for the reason the fault models (same bench, copy with the patch). The
+   numerical flip itself was not removed, and it can still happen in a long run.

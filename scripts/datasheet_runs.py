@@ -17,7 +17,8 @@ def runs(folder):
 
     # model bench at each corner, with its two mismatch samples
     for corner in CORNER_TEMP:
-        items.append((f"model_{corner}", ["model", "--corner", corner, "-j", "3"]))
+        items.append((f"model_{corner}", ["model", "--corner", corner, "-D", "model_sweep=--sweep",
+                                          "-j", "3"]))
 
     # read bench at both ends of the supply, at each corner's temperature
     for corner, temp in CORNER_TEMP.items():

@@ -189,3 +189,34 @@ def test_power_pins_change_on_the_falling_edge():
     for t in changes:
         phase = (t - schedule.first_edge_ns) % schedule.period_ns
         assert phase == pytest.approx(schedule.period_ns / 2), t
+
+
+def clock_record(period_ns, cycles=6, first_ns=None):
+    """Strobe low and a clock with 0.2 ns edges, first rising at half a period."""
+    first = period_ns / 2 if first_ns is None else first_ns
+    rows = [[0.0, 0.0, 0.0]]
+    for k in range(cycles):
+        rise = (first + k * period_ns) * 1e-9
+        fall = rise + period_ns / 2 * 1e-9
+        rows += [[rise, 0.0, 0.0], [rise + 0.2e-9, 0.0, VDD], [fall, 0.0, VDD], [fall + 0.2e-9, 0.0, 0.0]]
+    return rows
+
+
+def test_clock_period_of_the_record():
+    assert macro_figures.clock_period_ns(clock_record(50.0), VDD) == pytest.approx(50.0)
+    assert macro_figures.clock_period_ns(clock_record(10.0), VDD) == pytest.approx(10.0)
+    # a late first edge does not move the period
+    assert macro_figures.clock_period_ns(clock_record(10.0, first_ns=17.3), VDD) == pytest.approx(10.0)
+
+
+def test_clock_period_needs_edges():
+    with pytest.raises(ValueError):
+        macro_figures.clock_period_ns(clock_record(50.0, cycles=2), VDD)
+    with pytest.raises(ValueError):
+        macro_figures.clock_period_ns([[0.0, 0.0, 0.0], [1e-6, 0.0, 0.0]], VDD)
+
+
+def test_fast_stimulus_releases_reset_in_its_first_period():
+    schedule = pattern.macro_schedule(period_ns=pattern.FAST_PERIOD_NS)
+    assert schedule.reset_release_ns == pytest.approx(12.0)
+    assert "12.200n" in pattern.reset_source(schedule)
