@@ -7,6 +7,7 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
 from scipy.special import log_ndtr
 
 from bigstrobe import model_blocks, replica_read
@@ -14,8 +15,8 @@ from bigstrobe.replica_read import SPEC_TEMP, SPEC_VDD, TAPS, net_capacitance, s
 
 BER_VDD = (0.8, 0.9, 1.0, 1.1, 1.2, 1.32)
 
-# The supply sweep costs six sets of block runs, so it runs in the first mismatch sample
-# of two corners only.
+# The supply sweep costs six sets of block runs, so it runs outside the sign-off (make
+# datasheet), in the first mismatch sample of two corners only.
 BER_CORNERS = ("tt", "ss")
 BER_SEED = "1"
 
@@ -93,6 +94,117 @@ def access_sigma(column, sigma_read, sigma_trip):
     from_read = column["c_rbl"] * swing / i_net * sigma_read * column["i_read"] / i_net
     from_trip = column["c_rbl"] * sigma_trip / i_net
     return math.hypot(from_read, from_trip)
+
+
+# margin as a read-current shortfall
+
+# Half-width of the searched space in sigma of each spread, and its coarse and fine steps.
+SEARCH_SIGMA = 10.0
+COARSE_STEPS = 81
+FINE_STEP = 0.02
+
+
+def required_read_current(column, strobe):
+    """Read current at which the column's sense output rises exactly at the strobe.
+
+    From t_wl + C (VDD - Vtrip) / (I - I_keeper - I_leak) + t_inv = strobe. A strobe
+    that comes before the wordline and sense delays alone needs an infinite current.
+    """
+    t_discharge = strobe - column["t_wl"] - column["t_inv"]
+    if t_discharge <= 0.0:
+        return math.inf
+    return (column["c_rbl"] * (column["vdd"] - column["v_trip"]) / t_discharge
+            + column["i_keeper"] + column["i_leak"])
+
+
+class OffsetMap:
+    """Read-stack current against an offset on the read driver's gate, from a block sweep.
+
+    ratios are currents over the current at zero offset. Both directions interpolate
+    the sweep, and a ratio outside it is held at the sweep's end, which understates the
+    offset and so the margin.
+    """
+
+    def __init__(self, offsets, ratios):
+        offsets = np.asarray(offsets, dtype=float)
+        ratios = np.asarray(ratios, dtype=float)
+        if offsets.size < 3 or offsets.size != ratios.size:
+            raise ValueError("offset sweep too short or ragged")
+        if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(ratios))):
+            raise ValueError("offset sweep holds a value that is not a number")
+        if not (np.all(np.diff(offsets) > 0) and np.all(np.diff(ratios) > 0)):
+            raise ValueError("stack current does not rise with the gate offset")
+        if not offsets[0] < 0.0 < offsets[-1] or ratios[0] <= 0.0:
+            raise ValueError("offset sweep does not span zero with a positive current")
+        self.offsets = offsets
+        self.ratios = ratios
+
+    def ratio(self, offset):
+        return float(np.interp(offset, self.offsets, self.ratios))
+
+    def offset(self, ratio):
+        if ratio <= 0.0:
+            return float(self.offsets[0])
+        return float(np.interp(math.log(ratio), np.log(self.ratios), self.offsets))
+
+    def sigma(self, currents):
+        """Spread of the gate offsets that give the copies' currents, about their median."""
+        currents = np.asarray(currents, dtype=float)
+        if currents.size < 3 or np.any(~np.isfinite(currents)) or np.any(currents <= 0.0):
+            raise ValueError("copies' read currents missing or not positive")
+        median = float(np.median(currents))
+        offsets = [self.offset(current / median) for current in currents]
+        return float(np.std(offsets, ddof=1))
+
+
+def with_read_ratio(column, ratio):
+    return dict(column, i_read=column["i_read"] * ratio)
+
+
+def failing_offset(column, strobe, offsets, trip_shift=0.0):
+    """Gate offset of the column's read stack at which it just meets the strobe."""
+    shifted = dict(column, v_trip=column["v_trip"] + trip_shift)
+    required = required_read_current(shifted, strobe)
+    if math.isinf(required):
+        return math.inf
+    return offsets.offset(required / column["i_read"])
+
+
+def current_margin(column, replica, t_fixed, t_tap, offsets, sigma_offset, sigma_trip,
+                   replica_stacks=4):
+    """Distance in sigma to the nearest mismatch that makes the column miss its strobe.
+
+    Three spreads are searched together: the column's read-stack offset (sigma_offset),
+    its sense trip (sigma_trip) and the mean offset of the replica's stacks, which moves
+    the calibrated code. For each trip and replica draw the column's offset at which its
+    sense output meets the strobe follows from its equation, and the margin is the
+    smallest length of the three draws at the point of failure. A draw where the
+    nominal column already fails counts its column term as zero.
+    """
+    if sigma_offset <= 0.0 or sigma_trip < 0.0 or replica_stacks < 1:
+        raise ValueError(f"spreads not usable: {sigma_offset}, {sigma_trip}, {replica_stacks}")
+    sigma_replica = sigma_offset / math.sqrt(replica_stacks)
+
+    def distance(x_trip, x_replica):
+        t_replica = access_time(with_read_ratio(replica, offsets.ratio(x_replica * sigma_replica)))
+        code, _ = calibrated_code(t_fixed, t_tap, t_replica)
+        x_column = failing_offset(column, strobe_time(t_fixed, code, t_tap), offsets,
+                                  x_trip * sigma_trip) / sigma_offset
+        return math.sqrt(min(x_column, 0.0) ** 2 + x_trip ** 2 + x_replica ** 2), x_column
+
+    # coarse grid, then a fine one around its least point
+    grid = np.linspace(-SEARCH_SIGMA, SEARCH_SIGMA, COARSE_STEPS)
+    trips = grid if sigma_trip > 0.0 else [0.0]
+    best = min((distance(x_trip, x_replica)[0], x_trip, x_replica)
+               for x_trip in trips for x_replica in grid)
+    span = 2 * (grid[1] - grid[0])
+    fine = np.arange(-span, span + FINE_STEP / 2, FINE_STEP)
+    fine_trips = [best[1] + step for step in fine] if sigma_trip > 0.0 else [0.0]
+    best = min((distance(x_trip, x_replica)[0], x_trip, x_replica)
+               for x_trip in fine_trips for x_replica in (best[2] + step for step in fine))
+    sigma, x_trip, x_replica = best
+    x_column = distance(x_trip, x_replica)[1]
+    return {"margin_sigma": sigma, "x_trip": x_trip, "x_replica": x_replica, "x_column": x_column}
 
 
 def margin_sigma(margin, sigma):
@@ -222,6 +334,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--point", action="store_true",
                         help="the corner's own point only, with no read bench, drift table or spread")
+    parser.add_argument("--sweep", action="store_true",
+                        help="also the bit-error rate against supply, in the first sample at tt and ss")
     args = parser.parse_args(argv)
     folder, header, netlist, vdd, temp = signoff_environment("model")
     folder, header, netlist = Path(folder), Path(header), Path(netlist)
@@ -256,7 +370,7 @@ def main(argv=None):
         record = {"corner": corner, "vdd": vdd, "temp": temp, "sampled": sampled,
                   "points": [summary(own)]}
         if sampled and not args.point:
-            sweep = corner in BER_CORNERS and os.environ.get("SIGNOFF_SEED") == BER_SEED
+            sweep = args.sweep and corner in BER_CORNERS and os.environ.get("SIGNOFF_SEED") == BER_SEED
             figures.update(sampled_figures(run, own, sweep, vdd, temp, record))
         elif not args.point:
             figures.update(corner_figures(run, own, vdd, temp, record))
@@ -307,19 +421,79 @@ def corner_figures(run, own, vdd, temp, record):
     return figures
 
 
+def least_margin(results):
+    """The measured column with the smallest margin in sigma."""
+    if not results:
+        raise ValueError("no column margin to pick from")
+    return min(results, key=lambda result: result["margin_sigma"])
+
+
+def failing_slope(column, offsets, result, sigma_offset):
+    """Bitline slope of the column at its point of failure, or zero where it has none."""
+    if not math.isfinite(result["x_column"]):
+        return 0.0
+    ratio = offsets.ratio(result["x_column"] * sigma_offset)
+    return net_slope(with_read_ratio(column, ratio))
+
+
+def shortfall_margin(run, point, offsets, sigma_offset, sigma_trip):
+    """Margin in sigma of the measured columns, each with the sense delay of its failing slope.
+
+    A column that only just meets the strobe falls slowly through the trip, and the
+    sense inverter is then slower than at the nominal slope, so the search is made
+    again with the delay that the failing slope gives.
+    """
+    args = (point["replica"], point["t_fixed"], point["t_tap"], offsets, sigma_offset, sigma_trip)
+    first = [current_margin(column, *args) for column in point["columns"]]
+    slopes = [failing_slope(column, offsets, result, sigma_offset)
+              for column, result in zip(point["columns"], first)]
+    falling = [k for k, slope in enumerate(slopes) if slope > 0.0]
+    results = list(first)
+    if falling:
+        edges = run.sense_edges(point["vdd"], point["temp"], point["columns"][0]["v_trip"],
+                                [slopes[k] for k in falling], purpose="failing_edges")
+        for k, t_inv in zip(falling, edges):
+            column = dict(point["columns"][k], t_inv=t_inv)
+            results[k] = dict(current_margin(column, *args), t_inv=t_inv)
+    for k, result in enumerate(results):
+        result["column"] = model_blocks.COLUMNS[k]
+        result["read_ratio"] = (offsets.ratio(result["x_column"] * sigma_offset)
+                                if math.isfinite(result["x_column"]) else math.inf)
+        result["held"] = result["x_column"] * sigma_offset <= offsets.offsets[0] + 1e-9
+    return least_margin(results)
+
+
+def point_margin(run, point, vdd, temp):
+    """Spread of this sample's copies and the point's margin in sigma, both ways."""
+    worst = point["columns"][point["worst"]]
+    spread = run.spread(vdd, temp, worst)
+    offsets = OffsetMap(*run.offset_sweep(vdd, temp, spread["v_rbl"]))
+    sigma_offset = offsets.sigma(spread["currents"])
+    margin = shortfall_margin(run, point, offsets, sigma_offset, spread["sigma_trip"])
+    linear = access_sigma(worst, spread["sigma_read"], spread["sigma_trip"])
+    return spread, sigma_offset, margin, linear
+
+
 def sampled_figures(run, own, sweep, vdd, temp, record):
     """Margin in sigma from copies inside this sample, and the bit-error rate against supply."""
-    worst = own["columns"][own["worst"]]
-    spread = run.spread(vdd, temp, worst)
-    sigma = access_sigma(worst, spread["sigma_read"], spread["sigma_trip"])
+    spread, sigma_offset, margin, linear = point_margin(run, own, vdd, temp)
+    print(f"model: margin {margin['margin_sigma']:.2f} sigma at column {margin['column']}, "
+          f"read stack at {margin['x_column']:.2f} sigma ({margin['read_ratio'] * 100:.1f}% of its "
+          f"current), trip at {margin['x_trip']:.2f} sigma, replica at {margin['x_replica']:.2f} sigma"
+          + (", held at the end of the offset sweep, so understated" if margin["held"] else ""),
+          file=sys.stderr)
     figures = {
         "sigma_read_pct": spread["sigma_read"] * 100.0,
         "sigma_trip_mv": spread["sigma_trip"] * 1e3,
-        "access_sigma_ps": sigma * 1e12,
-        "margin_sigma": margin_sigma(own["margin"], sigma),
+        "sigma_offset_mv": sigma_offset * 1e3,
+        "failing_read_pct": margin["read_ratio"] * 100.0,
+        "margin_sigma": margin["margin_sigma"],
+        "access_sigma_ps": linear * 1e12,
+        "linear_margin_sigma": margin_sigma(own["margin"], linear),
     }
     record["spread"] = {"sigma_read": spread["sigma_read"], "sigma_trip": spread["sigma_trip"],
-                        "access_sigma": sigma}
+                        "sigma_offset": sigma_offset, "access_sigma": linear,
+                        "margin": {key: value for key, value in margin.items()}}
     if not sweep:
         return figures
 
@@ -327,16 +501,14 @@ def sampled_figures(run, own, sweep, vdd, temp, record):
     print("model: bit-error rate against supply (model figure)", file=sys.stderr)
     for supply in BER_VDD:
         point = own if math.isclose(supply, vdd) else parameters(run, supply, temp)
-        column = point["columns"][point["worst"]]
-        spread = run.spread(supply, temp, column)
-        sigma = access_sigma(column, spread["sigma_read"], spread["sigma_trip"])
-        ratio = margin_sigma(point["margin"], sigma)
+        _, _, margin, _ = point_margin(run, point, supply, temp)
+        ratio = margin["margin_sigma"]
         print(f"  ber {supply:.2f} V: code {point['code']}, access {point['access'] * 1e9:.3f} ns, "
-              f"margin {point['margin'] * 1e9:.3f} ns, sigma {sigma * 1e12:.1f} ps, {ratio:.1f} sigma, "
-              f"BER 1e{log10_bit_error_rate(ratio):.0f}", file=sys.stderr)
+              f"margin {point['margin'] * 1e9:.3f} ns, {ratio:.2f} sigma, "
+              f"BER 1e{log10_bit_error_rate(ratio):.1f}", file=sys.stderr)
         record["ber"].append({"vdd": supply, "access": point["access"], "code": point["code"],
-                              "margin": point["margin"], "sigma": sigma, "margin_sigma": ratio,
-                              "ber": bit_error_rate(point["margin"], sigma)})
+                              "margin": point["margin"], "margin_sigma": ratio,
+                              "log10_ber": log10_bit_error_rate(ratio)})
     return figures
 
 

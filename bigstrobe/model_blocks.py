@@ -18,6 +18,12 @@ STEPS = 6
 COPIES = 64
 SETTLED = 0.1e-9
 
+# read stacks in parallel in the offset sweep, its range on the driver's gate (the low end
+# as a share of VDD) and its step
+SWEEP_STACKS = 8
+OFFSET_RANGE = (-0.85, 0.15)
+OFFSET_STEP = 0.0025
+
 # start of the charge ramp and end of its hold at the trip, after the write bitlines charge
 RAMP = (2e-9, 4.5e-9)
 
@@ -299,8 +305,8 @@ xreplica RWL_REP VDD 0 REPQ RBLR VDD 0 replica_column"""
 
     # sense delay from the trip crossing, for given bitline slopes
 
-    def sense_edges(self, vdd, temp, v_trip, slopes):
-        name = f"edges_{self.tag(vdd, temp)}"
+    def sense_edges(self, vdd, temp, v_trip, slopes, purpose="edges"):
+        name = f"{purpose}_{self.tag(vdd, temp)}"
         start = 3e-9
         lines = [f"vdd VDD 0 pwl(0 0 1n {vdd})"]
         control = []
@@ -412,4 +418,34 @@ xdelay RWL_REP VDD VDD VDD VDD BIAS_EN PCH_B STROBE VDD 0 delay_line"""
         if np.any((trips <= 0.0) | (trips >= vdd)):
             raise RuntimeError(f"{name}: a sense copy did not settle between the rails")
         return {"sigma_read": float(np.std(currents, ddof=1) / np.mean(currents)),
-                "sigma_trip": float(np.std(trips, ddof=1)), "copies": COPIES}
+                "sigma_trip": float(np.std(trips, ddof=1)), "copies": COPIES,
+                "currents": currents, "v_rbl": middle}
+
+    # read-stack current against an offset on the read driver's gate
+
+    def offset_sweep(self, vdd, temp, v_rbl):
+        """Current of the cell's read stack with the driver's gate moved off VDD.
+
+        The copies repeat the cell's RA and RD sizes. Several run in parallel, so the
+        sweep's shape is not that of one mismatch draw in a sampled run.
+        """
+        name = f"offsets_{self.tag(vdd, temp)}"
+        # The drivers' sources return through a source of their own, so junction leakage
+        # to the substrate is not counted as stack current.
+        lines = [f"vdd VDD 0 {vdd}", f"vrbl RBLS 0 {v_rbl:.6f}", f"vg GATE 0 {vdd}", "vfoot FOOTS 0 0"]
+        for k in range(SWEEP_STACKS):
+            lines += [f"xra{k} RBLS VDD rn{k} 0 sg13_lv_nmos w=0.20u l=0.13u",
+                      f"xrd{k} rn{k} GATE FOOTS 0 sg13_lv_nmos w=0.20u l=0.13u"]
+        low, high = OFFSET_RANGE
+        control = f"""dc vg {vdd * (1 + low):.4f} {vdd + high:.4f} {OFFSET_STEP}
+wrdata {name}.txt i(vfoot)
+echo sweep_done = 1"""
+        self.simulate(name, self.deck("offsets", vdd, temp, "\n".join(lines), control), ["sweep_done"])
+        gate, (current,) = read_wrdata(self.folder / f"{name}.txt", 1)
+
+        current = np.asarray(current) / SWEEP_STACKS
+        offsets = gate - vdd
+        at_zero = float(np.interp(0.0, offsets, current))
+        if at_zero <= 0.0:
+            raise RuntimeError(f"{name}: no read current at zero offset")
+        return offsets, current / at_zero

@@ -259,3 +259,116 @@ def test_main_needs_the_signoff_environment(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         model.main([])
     assert stop.value.code != 0
+
+
+# margin as a read-current shortfall
+
+def exponential_offsets(slope=0.1):
+    """Stack current e-fold per slope volts of gate offset, over -0.5 to 0.15 V."""
+    offsets = np.linspace(-0.5, 0.15, 261)
+    return model.OffsetMap(offsets, np.exp(offsets / slope))
+
+
+def test_required_current_of_a_column_with_a_given_discharge_share():
+    # access 2 ns: 0.5 ns wordline, 1 ns discharge at 10 uA, 0.5 ns sense
+    nominal = column(t_wl=0.5e-9, t_inv=0.5e-9)
+    assert model.access_time(nominal) == pytest.approx(2e-9)
+    # a strobe at 3 ns leaves 2 ns to discharge, so half the read current just meets it
+    assert model.required_read_current(nominal, 3e-9) == pytest.approx(5e-6)
+    # the keeper and the idle cells add to what the read current must supply
+    assert model.required_read_current(column(t_wl=0.5e-9, t_inv=0.5e-9, i_keeper=1e-6, i_leak=0.5e-6),
+                                       3e-9) == pytest.approx(6.5e-6)
+    # a strobe before the wordline and sense delays alone cannot be met
+    assert math.isinf(model.required_read_current(nominal, 0.9e-9))
+
+
+def test_offset_map_both_ways():
+    offsets = exponential_offsets()
+    assert offsets.offset(math.exp(-2.0)) == pytest.approx(-0.2, abs=1e-4)
+    assert offsets.ratio(-0.2) == pytest.approx(math.exp(-2.0), rel=1e-3)
+    # beyond the sweep the offset is held at its end
+    assert offsets.offset(1e-9) == pytest.approx(-0.5)
+    assert offsets.offset(0.0) == pytest.approx(-0.5)
+
+
+def test_offset_map_refuses_a_garbled_sweep():
+    offsets = np.linspace(-0.5, 0.15, 261)
+    with pytest.raises(ValueError):
+        model.OffsetMap(offsets, np.exp(-offsets / 0.1))
+    with pytest.raises(ValueError):
+        model.OffsetMap(offsets[:2], np.exp(offsets[:2]))
+    with pytest.raises(ValueError):
+        model.OffsetMap(offsets, np.where(offsets < 0, np.nan, 1.0))
+    with pytest.raises(ValueError):
+        model.OffsetMap(offsets + 0.6, np.exp(offsets / 0.1))
+
+
+def test_offset_sigma_of_copies():
+    offsets = exponential_offsets()
+    # copies drawn 20 mV apart in gate offset about the median
+    draws = np.array([-0.04, -0.02, 0.0, 0.02, 0.04])
+    currents = 7e-6 * np.exp(draws / 0.1)
+    assert offsets.sigma(currents) == pytest.approx(np.std(draws, ddof=1), rel=1e-3)
+    with pytest.raises(ValueError):
+        offsets.sigma([7e-6, -1e-6, 7e-6])
+    with pytest.raises(ValueError):
+        offsets.sigma([7e-6, 7e-6])
+
+
+def margin_case(**changes):
+    nominal = column(t_wl=0.5e-9, t_inv=0.5e-9)
+    # replica crossing at 3.25 ns, halfway between the strobes of codes 4 and 5
+    replica = column(t_wl=0.5e-9, t_inv=0.5e-9, i_read=10e-6 / 2.25)
+    values = {"column": nominal, "replica": replica, "t_fixed": 1e-9, "t_tap": 0.5e-9,
+              "offsets": exponential_offsets(), "sigma_offset": 0.01, "sigma_trip": 0.0,
+              "replica_stacks": 10 ** 6}
+    values.update(changes)
+    return values
+
+
+def test_margin_of_a_read_current_shortfall_alone():
+    case = margin_case()
+    # code 5 clears the replica, so code 6 strobes at 4 ns and leaves the column 3 ns to
+    # discharge: a third of its current, 0.1 ln 3 V below its gate, 11.0 sigma of 10 mV
+    assert model.calibrated_code(1e-9, 0.5e-9, model.access_time(case["replica"]))[0] == 6
+    result = model.current_margin(**case)
+    assert result["margin_sigma"] == pytest.approx(100 * 0.1 * math.log(3.0), abs=0.03)
+    assert result["x_column"] < 0.0
+    # twice the spread halves the margin
+    assert model.current_margin(**margin_case(sigma_offset=0.02))["margin_sigma"] == pytest.approx(
+        50 * 0.1 * math.log(3.0), abs=0.03)
+
+
+def test_trip_spread_only_lowers_the_margin():
+    alone = model.current_margin(**margin_case())["margin_sigma"]
+    with_trip = model.current_margin(**margin_case(sigma_trip=0.02))
+    assert with_trip["margin_sigma"] < alone
+    # the failing draw lowers the trip, which lengthens the swing
+    assert with_trip["x_trip"] < 0.0
+
+
+def test_replica_spread_moves_the_code():
+    # With four stacks the replica's mean offset spreads at half the column's: a fast
+    # replica ends the search a tap early and lowers the margin.
+    alone = model.current_margin(**margin_case())["margin_sigma"]
+    result = model.current_margin(**margin_case(replica_stacks=4))
+    assert result["margin_sigma"] < alone
+    assert result["x_replica"] > 0.0
+
+
+def test_margin_of_a_column_that_fails_at_nominal_is_zero():
+    result = model.current_margin(**margin_case(t_fixed=0.2e-9, t_tap=0.05e-9))
+    assert result["margin_sigma"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_margin_refuses_no_spread():
+    with pytest.raises(ValueError):
+        model.current_margin(**margin_case(sigma_offset=0.0))
+
+
+def test_least_margin_in_both_orders():
+    small, large = {"margin_sigma": 5.0, "column": 0}, {"margin_sigma": 9.0, "column": 15}
+    assert model.least_margin([small, large]) is small
+    assert model.least_margin([large, small]) is small
+    with pytest.raises(ValueError):
+        model.least_margin([])
