@@ -47,19 +47,24 @@ cq15 Q15 0 10f
 * strobe latch starts reset
 .ic v(xmacro.xdelay.lq)=0 v(xmacro.xdelay.lqb)={vdd}
 
-* Functional run at the default reltol. gmin 1e-10 keeps Newton converging when the strobe
-* latch sets during a write at 0.9 V, -40 C, where the run otherwise stopped with a time
-* step too small.
-.option reltol=1e-3 gmin=1e-10
+* Keep the configuration's reltol of 1e-4: at 1e-3 the run stopped on a NaN iterate during
+* the write at 0.78 us. gmin 1e-10 keeps Newton converging when the strobe latch sets
+* during a write at 0.9 V, -40 C, where the run otherwise stopped with a time step too small.
+.option gmin=1e-10
 
 * KLU factors and solves the 12,400 equations in a third of the time of the default solver.
 .option klu
 
 * Start the replica flop at 1, so a stale pass cannot end the calibration early.
-.ic v(xmacro.xreplica.xsense.s1)=0 v(xmacro.xreplica.xsense.m1)={vdd}
+* Set both sides of each latch and its feedback node: under uic a node left at 0 V pulls
+* a lone .ic over within the first 0.1 ns.
+.ic v(xmacro.xreplica.xsense.m1)={vdd} v(xmacro.xreplica.xsense.m2)=0 v(xmacro.xreplica.xsense.mf)={vdd}
+.ic v(xmacro.xreplica.xsense.s1)=0 v(xmacro.xreplica.xsense.s2)={vdd} v(xmacro.xreplica.xsense.sf)=0
 
 .control
 save v(READY) v(HALF) i(vdd)
++ v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7)
++ v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
 
 * XSPICE lowers trtol to 1 for the whole circuit, which doubles the timepoints: keep 7.
 * uic skips an operating point that the 256 latches make fail (the start state is set by .ic).
@@ -70,15 +75,31 @@ tran 5n 950n uic
 let vh = v(HALF)[0]
 * READY settles from half the supply at the uic start, so look from the first edge on
 meas tran t_ready when v(READY)=$&vh rise=1 from=10n
-if t_ready gt 590n
-  echo "power: calibration ended after the measured window began"
+
+* A run that stops early still measures up to its last point, so check the end first.
+let t_end = time[length(time) - 1]
+if t_end lt 930n
+  echo "power: the run stopped before the measured window ended"
 else
-  * 16 alternating write and read cycles, edges 30 to 45
-  meas tran supply_current avg i(vdd) from=610n to=930n
-  let power_uw = -supply_current * 2 * v(HALF)[0] * 1e6
-  print power_uw
+  if t_ready gt 590n
+    echo "power: calibration ended after the measured window began"
+  else
+    * 8 writes, each read back in the next cycle, edges 30 to 45
+    meas tran supply_current avg i(vdd) from=610n to=930n
+    let power_uw = -supply_current * 2 * v(HALF)[0] * 1e6
+    print power_uw
+  end
 end
+
+* cost of the run
 let timepoints = length(time)
 print timepoints
+rusage totiter
+rusage time
+
+* records for the post script, which checks the reads and splits the energy by cycle
+set wr_singlescale
+wrdata q.txt v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
+wrdata supply.txt i(vdd)
 .endc
 .end

@@ -1,10 +1,13 @@
-"""Figures of a macro run: read errors, unselected wordlines, strobes per access."""
+"""Figures of a macro run: read errors, unselected wordlines, strobes per access, energy per access."""
 
 import argparse
 import os
 import sys
 
 from bigstrobe import pattern
+
+# averaging window of the power deck, cycles 30 to 45
+POWER_WINDOW_NS = (610.0, 930.0)
 
 
 def cycle_index(schedule, time_s):
@@ -70,6 +73,41 @@ def clock_period_ns(rows, vdd):
     return round(gaps[len(gaps) // 2] * 1e9, 1)
 
 
+def supply_charge(rows, start_s, stop_s):
+    """Integral of the supply current from start_s to stop_s, trapezoidal, in coulombs.
+
+    rows are (time, current) records. The ends are interpolated inside the record.
+    """
+    if stop_s <= start_s:
+        raise ValueError(f"empty interval {start_s:g} to {stop_s:g} s")
+    points = [(start_s, pattern.value_at(rows, 1, start_s))]
+    points += [(row[0], row[1]) for row in rows if start_s < row[0] < stop_s]
+    points.append((stop_s, pattern.value_at(rows, 1, stop_s)))
+    return sum(0.5 * (i0 + i1) * (t1 - t0) for (t0, i0), (t1, i1) in zip(points, points[1:]))
+
+
+def access_energy(schedule, rows, vdd, first_ns, last_ns):
+    """Mean energy of a read and of a write whose cycles lie inside first_ns to last_ns, in pJ.
+
+    A cycle runs from the rising edge that registers it to the next one. The bitlines
+    an access discharges are precharged in the first phase of the cycle after it, so
+    with reads and writes alternating each figure carries the other's recharge.
+    i(vdd) is negative while the source delivers, so its charge is negated.
+    """
+    energy = {"read": [], "write": []}
+    for cycle in schedule.cycles:
+        start = cycle.edge_ns
+        stop = cycle.edge_ns + schedule.period_ns
+        if cycle.op in energy and first_ns <= start and stop <= last_ns:
+            charge = supply_charge(rows, start * 1e-9, stop * 1e-9)
+            energy[cycle.op].append(-charge * vdd * 1e12)
+    for op, values in energy.items():
+        if not values:
+            raise ValueError(f"no {op} cycle between {first_ns:g} and {last_ns:g} ns")
+    return (sum(energy["read"]) / len(energy["read"]),
+            sum(energy["write"]) / len(energy["write"]))
+
+
 def cpu_seconds(log_path):
     """CPU seconds of the analysis, from the rusage line of the deck's log."""
     with open(log_path, errors="replace") as handle:
@@ -87,8 +125,8 @@ def main(argv=None):
     if "SIGNOFF_VDD" not in os.environ:
         sys.exit("macro_figures: SIGNOFF_VDD is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    strobe_rows = pattern.read_table(os.path.join(args.dir, "strobe.txt"), 2)
     if args.which == "macro":
+        strobe_rows = pattern.read_table(os.path.join(args.dir, "strobe.txt"), 2)
         # The same deck runs at 20 MHz in the sign-off and at 100 MHz in make fast.
         period = clock_period_ns(strobe_rows, vdd)
         print(f"clock_period_ns = {period:g}")
@@ -105,12 +143,19 @@ def main(argv=None):
     print(f"bits_read = {bits}")
     print(f"errors = {errors}")
 
-    # wordlines and strobes
-    wl_rows = pattern.read_table(os.path.join(args.dir, "wl.txt"), 32)
-    highest = unselected_wordline_max(schedule, wl_rows)
-    print(f"unselected_wl_max_v = {highest:.4f}")
-    print(f"unselected_wl_pct = {100 * highest / vdd:.2f}")
-    print(f"strobe_faults = {strobe_faults(schedule, strobe_rows, vdd)}")
+    if args.which == "macro":
+        # wordlines and strobes
+        wl_rows = pattern.read_table(os.path.join(args.dir, "wl.txt"), 32)
+        highest = unselected_wordline_max(schedule, wl_rows)
+        print(f"unselected_wl_max_v = {highest:.4f}")
+        print(f"unselected_wl_pct = {100 * highest / vdd:.2f}")
+        print(f"strobe_faults = {strobe_faults(schedule, strobe_rows, vdd)}")
+    else:
+        # energy per access over the deck's window
+        supply_rows = pattern.read_table(os.path.join(args.dir, "supply.txt"), 1)
+        read_pj, write_pj = access_energy(schedule, supply_rows, vdd, *POWER_WINDOW_NS)
+        print(f"energy_read_pj = {read_pj:.4f}")
+        print(f"energy_write_pj = {write_pj:.4f}")
     print(f"cpu_seconds = {cpu_seconds(os.path.join(args.dir, 'run.log')):.1f}")
 
 

@@ -57,13 +57,20 @@ def macro_schedule(period_ns=50.0, start_cycle=22):
 
 
 def power_schedule(period_ns=20.0, start_cycle=30, pairs=8):
-    """Calibration, then alternating writes and reads of changing words."""
+    """Calibration, then writes of alternating words, each read back in the next cycle.
+
+    The rows step by 5, so the address bits change from pair to pair, and the words
+    alternate between the checkerboard rows 0xAAAA and 0x5555, so every Q bit toggles
+    from one read to the next. A read carries the word it expects as its data, so D
+    holds through the read and changes once a pair.
+    """
     first_edge = period_ns / 2
     cycles = [Cycle(0.0, "idle") for _ in range(start_cycle)]
     for k in range(pairs):
         addr = (5 * k) % WORDS
-        cycles.append(Cycle(0.0, "write", addr, checkerboard(k, k % 2 == 1)))
-        cycles.append(Cycle(0.0, "read", (addr + 8) % WORDS))
+        word = checkerboard(k)
+        cycles.append(Cycle(0.0, "write", addr, word))
+        cycles.append(Cycle(0.0, "read", addr, word))
     cycles.append(Cycle(0.0, "idle"))
     timed = tuple(Cycle(first_edge + k * period_ns, c.op, c.addr, c.data)
                   for k, c in enumerate(cycles))

@@ -649,3 +649,22 @@ Fix
    search ended at its first access with code 1 in 4 clocks, so the ``calibration_code``
    row fails for the reason the fault models (same bench, copy with the patch). The
    numerical flip itself was not removed, and it can still happen in a long run.
+
+Power run stops with read data at 1e-3
+--------------------------------------
+
+Symptom
+   Once the power schedule read back the rows it wrote, the typical power run stopped with
+   "timestep too small" at 0.782 us, 2 ns after the falling edge of the write to row 4,
+   the fifth write of the window (``signoff sim ... power --corner tt``, extracted array,
+   ``reltol=1e-3``). The deck still printed a ``power_uw`` averaged up to the stop.
+Cause
+   The NaN-iterate stop of "NaN iterates after the read foot". The same deck with the PSP
+   terminals clamped during Newton (``build/standin/psp_clamp.so`` preloaded) ran to the
+   end with 188.94 uW and 0 errors of 128. Which device diverged was not recorded.
+Fix
+   The power deck keeps the configuration's ``reltol=1e-4``. The run then ended with
+   0 errors of 128 bits and 189.75 uW. This doubles its cost: 8,064 timepoints and
+   1,636 s of CPU against 3,389 and 876 s for the clamped run at 1e-3, both on a machine
+   shared with about eleven other simulations. The deck prints ``power_uw`` only when its
+   record reaches the end of the window.

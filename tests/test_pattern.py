@@ -220,3 +220,186 @@ def test_fast_stimulus_releases_reset_in_its_first_period():
     schedule = pattern.macro_schedule(period_ns=pattern.FAST_PERIOD_NS)
     assert schedule.reset_release_ns == pytest.approx(12.0)
     assert "12.200n" in pattern.reset_source(schedule)
+
+def power_reads(schedule):
+    return [(k, c) for k, c in enumerate(schedule.cycles) if c.op == "read"]
+
+
+def test_power_reads_rows_written_just_before():
+    schedule = pattern.power_schedule()
+    reads = power_reads(schedule)
+    print(f"checking {len(reads)} power reads against their writes")
+    assert len(reads) == 8
+    for index, read in reads:
+        write = schedule.cycles[index - 1]
+        assert write.op == "write"
+        assert (write.addr, write.data) == (read.addr, read.data)
+    assert {c.data for _, c in reads} == {0xAAAA, 0x5555}
+
+
+def test_power_reads_toggle_every_q_bit():
+    words = [c.data for _, c in power_reads(pattern.power_schedule())]
+    for previous, word in zip(words, words[1:]):
+        assert previous ^ word == 0xFFFF
+
+
+def test_power_accesses_fill_the_window():
+    schedule = pattern.power_schedule()
+    first, last = macro_figures.POWER_WINDOW_NS
+    inside = [c for c in schedule.cycles
+              if first <= c.edge_ns and c.edge_ns + schedule.period_ns <= last]
+    assert [c.op for c in inside] == ["write", "read"] * 8
+    outside = [c for c in schedule.cycles if c not in inside]
+    assert all(c.op == "idle" for c in outside)
+    addresses = [c.addr for c in inside if c.op == "write"]
+    assert len(set(addresses)) == 8
+
+
+def pin_level(line, time_ns):
+    """Level of a stimulus PWL line at a time, 0 or 1."""
+    fields = line.split("(")[1].rstrip(")").split()
+    points = [(float(t[:-1]), v) for t, v in zip(fields[0::2], fields[1::2])]
+    level = points[0][1]
+    for t, value in points:
+        if t <= time_ns:
+            level = value
+    return 0 if level == "0" else 1
+
+
+def test_power_stimulus_drives_each_written_word():
+    schedule = pattern.power_schedule()
+    lines = {l.split()[0]: l for l in pattern.stimulus(schedule).split("\n") if l.startswith("V")}
+    for cycle in schedule.cycles:
+        if cycle.op == "idle":
+            continue
+        word = sum(pin_level(lines[f"VD{bit}"], cycle.edge_ns) << bit for bit in range(pattern.BITS))
+        addr = sum(pin_level(lines[f"VA{bit}"], cycle.edge_ns) << bit for bit in range(4))
+        assert addr == cycle.addr
+        assert pin_level(lines["VWE"], cycle.edge_ns) == int(cycle.op == "write")
+        assert pin_level(lines["VRE"], cycle.edge_ns) == int(cycle.op == "read")
+        if cycle.op == "write":
+            assert word == cycle.data
+
+
+def power_q_record(schedule, words):
+    """Q record of the power run: each read's word from 12 ns after its edge."""
+    rows = [[0.0] + [0.0] * pattern.BITS]
+    for (_, cycle), word in zip(power_reads(schedule), words):
+        t = (cycle.edge_ns + 12.0) * 1e-9
+        rows.append([t - 1e-12] + rows[-1][1:])
+        rows.append([t] + [VDD * ((word >> bit) & 1) for bit in range(pattern.BITS)])
+    rows.append([950e-9] + rows[-1][1:])
+    return rows
+
+
+def test_power_read_check():
+    schedule = pattern.power_schedule()
+    words = [c.data for _, c in power_reads(schedule)]
+    assert pattern.read_errors(schedule, power_q_record(schedule, words), VDD) == (0, 128)
+
+    # Q stuck at 0, as reads of rows never written gave
+    assert pattern.read_errors(schedule, power_q_record(schedule, [0] * 8), VDD) == (64, 128)
+
+    # one read that keeps the word before it
+    stale = list(words)
+    stale[5] = stale[4]
+    assert pattern.read_errors(schedule, power_q_record(schedule, stale), VDD) == (16, 128)
+
+
+def supply_record(schedule, read_ua, write_ua, first_half=True):
+    """Supply current drawn in one half of each read and write cycle, as i(vdd) gives it."""
+    rows = [[0.0, 0.0]]
+    for cycle in schedule.cycles:
+        current = {"read": read_ua, "write": write_ua}.get(cycle.op, 0.0) * 1e-6
+        start = cycle.edge_ns + (0.0 if first_half else schedule.period_ns / 2)
+        stop = start + schedule.period_ns / 2
+        for t, i in ((start, 0.0), (start + 0.01, -current), (stop - 0.01, -current), (stop, 0.0)):
+            rows.append([t * 1e-9, i])
+    rows.append([950e-9, 0.0])
+    return rows
+
+
+@pytest.mark.parametrize("read_ua, write_ua", [(300.0, 100.0), (100.0, 300.0)])
+@pytest.mark.parametrize("first_half", [True, False])
+def test_access_energy_known_answer(read_ua, write_ua, first_half):
+    print(f"checking the energy of {read_ua} uA reads and {write_ua} uA writes")
+    schedule = pattern.power_schedule()
+    rows = supply_record(schedule, read_ua, write_ua, first_half)
+    read_pj, write_pj = macro_figures.access_energy(schedule, rows, VDD, *macro_figures.POWER_WINDOW_NS)
+
+    # 9.98 ns of full current and two 10 ps ramps in each 10 ns half
+    assert read_pj == pytest.approx(read_ua * 1e-6 * 9.99e-9 * VDD * 1e12, rel=1e-9)
+    assert write_pj == pytest.approx(write_ua * 1e-6 * 9.99e-9 * VDD * 1e12, rel=1e-9)
+
+
+def test_access_energy_matches_the_window_power():
+    # the mean of the two figures over one 20 ns cycle is the deck's window power
+    schedule = pattern.power_schedule()
+    rows = [[0.0, -150e-6], [400e-9, -150e-6], [700e-9, -90e-6], [950e-9, -210e-6]]
+    read_pj, write_pj = macro_figures.access_energy(schedule, rows, VDD, 610.0, 930.0)
+    first, last = 610e-9, 930e-9
+    window_power = -macro_figures.supply_charge(rows, first, last) / (last - first) * VDD
+    assert (read_pj + write_pj) / 2 * 1e-12 / 20e-9 == pytest.approx(window_power, rel=1e-12)
+    assert read_pj > 0 and write_pj > 0
+
+
+def test_supply_charge_interpolates_the_ends():
+    rows = [[0.0, 0.0], [10e-9, 10e-6]]
+    # a ramp of 1 uA/ns from 2 to 6 ns holds 16 uA ns
+    assert macro_figures.supply_charge(rows, 2e-9, 6e-9) == pytest.approx(16e-15, rel=1e-12)
+    with pytest.raises(ValueError):
+        macro_figures.supply_charge(rows, 6e-9, 2e-9)
+    with pytest.raises(ValueError):
+        macro_figures.supply_charge(rows, 2e-9, 12e-9)
+
+
+def test_access_energy_needs_both_operations():
+    schedule = pattern.power_schedule()
+    rows = supply_record(schedule, 100.0, 100.0)
+    with pytest.raises(ValueError, match="no write"):
+        macro_figures.access_energy(schedule, rows, VDD, 630.0, 650.0)
+
+
+def write_power_run(folder, schedule, supply_text=None):
+    words = [c.data for _, c in power_reads(schedule)]
+    q_lines = [" ".join(f"{x:.6e}" for x in row) for row in power_q_record(schedule, words)]
+    (folder / "q.txt").write_text("\n".join(q_lines) + "\n")
+    if supply_text is None:
+        supply_text = "\n".join(f"{t:.6e} {i:.6e}" for t, i in supply_record(schedule, 200.0, 100.0))
+    (folder / "supply.txt").write_text(supply_text + "\n")
+    (folder / "run.log").write_text("Total analysis time (seconds) = 900.5\n")
+
+
+def test_power_figures_from_a_run_folder(tmp_path, monkeypatch, capsys):
+    schedule = pattern.power_schedule()
+    write_power_run(tmp_path, schedule)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    macro_figures.main(["power", "--dir", str(tmp_path)])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    print(f"figures of the power folder: {figures}")
+    assert figures["errors"] == "0"
+    assert figures["bits_read"] == "128"
+    assert float(figures["energy_read_pj"]) == pytest.approx(2.39760, rel=1e-4)
+    assert float(figures["energy_write_pj"]) == pytest.approx(1.19880, rel=1e-4)
+    assert figures["cpu_seconds"] == "900.5"
+    assert "unselected_wl_pct" not in figures
+
+
+def test_power_figures_fail_on_a_garbled_supply_record(tmp_path, monkeypatch):
+    schedule = pattern.power_schedule()
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    write_power_run(tmp_path, schedule, supply_text="0 -1e-4\n1e-9 -1e-4 -2e-4\n")
+    with pytest.raises(ValueError):
+        macro_figures.main(["power", "--dir", str(tmp_path)])
+    write_power_run(tmp_path, schedule, supply_text="0 -1e-4\n1e-9 0x1f\n")
+    with pytest.raises(ValueError):
+        macro_figures.main(["power", "--dir", str(tmp_path)])
+
+    # a record that stops inside the window
+    write_power_run(tmp_path, schedule, supply_text="0 -1e-4\n700e-9 -1e-4\n")
+    with pytest.raises(ValueError):
+        macro_figures.main(["power", "--dir", str(tmp_path)])
+
+    (tmp_path / "supply.txt").unlink()
+    with pytest.raises(OSError):
+        macro_figures.main(["power", "--dir", str(tmp_path)])
