@@ -668,3 +668,36 @@ Fix
    1,636 s of CPU against 3,389 and 876 s for the clamped run at 1e-3, both on a machine
    shared with about eleven other simulations. The deck prints ``power_uw`` only when its
    record reaches the end of the window.
+
+Margin in sigma from the read-current shortfall
+-----------------------------------------------
+
+Symptom
+   The model's margin row read 64.2 sigma at ss and up to 148.0 at ff (CI run of 7a45205),
+   a time margin over an access sigma linearised as dt/dI = -t/I. A column misses the
+   strobe only when its read current falls to about a fifth of nominal, far outside that
+   linear range.
+Cause
+   Mismatch is Gaussian in threshold, and the read stack's current falls steeply below
+   its nominal gate drive. At ss, 0.9 V, -40 C the offset sweep of the stack gave 65.7%
+   of the current at -100 mV, 28.5% at -200 mV and 6.5% at -300 mV, and the 64 copies of
+   the first mismatch sample gave 10.7% of current spread, 40.9 mV referred to the gate.
+   The sense inverter also slows on a slow bitline: at the failing slope (0.12 V/ns) its
+   delay was 3.43 ns against 0.67 ns at the nominal slope, because its 2 um PMOS sits near
+   threshold at the trip and charges the keeper gates on SO with little current.
+Fix
+   ``bigstrobe/model.py`` now takes the margin as the smallest distance, in sigma of the
+   three spreads together (read-stack gate offset, sense trip, mean offset of the
+   replica's four stacks), to a draw at which a measured column's sense output just
+   meets the calibrated strobe, with the sense delay of the failing slope. In design runs
+   (``signoff sim ... model --samples 2`` at each corner, before the offset sweep was
+   widened) it gave 5.29 and 6.03 sigma at ss, 5.83 and 6.59 at sf, 7.87 and 8.81 at fs,
+   and at least 7.99 at ff and 9.85 at tt, where the failing offset lay beyond the sweep.
+   The sweep now reaches 0.85 VDD below the gate. ss and sf miss the 7-sigma row, which
+   stands in ``signoff/pending``. No design change was tried yet. A hand estimate from the
+   same parameters shows that a strobe moved later gains little, because at ss the stack's current e-folds in about
+   45 mV of offset: 7 sigma needs the column to meet the strobe with about 8.5% of its
+   current, a strobe near 20 ns. A read stack of twice the area (RA and RD at 0.4 um)
+   halves the offset variance and doubles the current. The same estimate gives about 9.5 sigma at ss with the strobe where it is, if the
+   replica's load doubles with it. That change reaches the bitcell, the drawn array and every bench, and is left to
+   the strobe redesign.
