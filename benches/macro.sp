@@ -6,8 +6,60 @@ bigstrobe macro, calibration and checkerboard at 20 MHz
 .include $ROOT/cells/bigstrobe.sp
 .include $ROOT/tests/cases/macro_stimulus.sp
 
-.param clock_period=50n
-.include $ROOT/benches/macro_core.sp
+* supply and clock
+vdd VDD 0 {vdd}
+vclk CLK_SRC 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
+rclk CLK_SRC CLK 500
+* HALF carries a point at 10 ps to cap ngspice's first step, which did not converge from
+* the uic start at ff, 1.32 V, -40 C when sized from the whole window.
+vhalf HALF 0 pwl(0 {vdd/2} 10p {vdd/2})
+
+* ctrl and the pattern driver in d_cosim
+* The driver starts on the cycle after READY and raises DONE after the trailing idle cycle.
+xlogic CLK RST_N REP_Q RE_Q WE_Q CAL_Q AQ0 AQ1 AQ2 AQ3
++ DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
++ CODE0 CODE1 CODE2 CODE3 READY CAL_FAIL DONE VDD 0 macro_cosim
+
+* macro core
+xmacro CLK RE_Q WE_Q CAL_Q AQ0 AQ1 AQ2 AQ3
++ DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15
++ CODE0 CODE1 CODE2 CODE3 REP_Q
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 bigstrobe
+
+* output loads
+cq0 Q0 0 10f
+cq1 Q1 0 10f
+cq2 Q2 0 10f
+cq3 Q3 0 10f
+cq4 Q4 0 10f
+cq5 Q5 0 10f
+cq6 Q6 0 10f
+cq7 Q7 0 10f
+cq8 Q8 0 10f
+cq9 Q9 0 10f
+cq10 Q10 0 10f
+cq11 Q11 0 10f
+cq12 Q12 0 10f
+cq13 Q13 0 10f
+cq14 Q14 0 10f
+cq15 Q15 0 10f
+
+* strobe latch starts reset
+.ic v(xmacro.xdelay.lq)=0 v(xmacro.xdelay.lqb)={vdd}
+
+* Functional run at the default reltol. gmin 1e-10 keeps Newton converging when the strobe
+* latch sets during a write at 0.9 V, -40 C, where the run otherwise stopped with a time
+* step too small.
+.option reltol=1e-3 gmin=1e-10
+
+* KLU factors and solves the 12,400 equations in a third of the time of the default solver.
+.option klu
+
+* Set alone, s1 and m1 of the replica flop are pulled over within the first 0.2 ns, so
+* the flop starts at 0 (Design failures, "Replica flop start state"). The calibration
+* deck starts it at 1 with every latch node set. This deck keeps the two lines, because
+* setting every node moved its typical run's NaN stop into the pattern.
+.ic v(xmacro.xreplica.xsense.s1)=0 v(xmacro.xreplica.xsense.m1)={vdd}
 
 .control
 save v(CLK) v(RST_N) v(READY) v(DONE) v(CAL_FAIL) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(HALF)

@@ -1,4 +1,7 @@
-* macro bench circuit
+* macro circuit of the calibration and fast decks
+
+* benches/macro.sp carries its own copy of this circuit with the replica flop's earlier
+* start state, because its runs' NaN stops move with any change of its text.
 
 * supply and clock
 vdd VDD 0 {vdd}

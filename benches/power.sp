@@ -55,11 +55,10 @@ cq15 Q15 0 10f
 * KLU factors and solves the 12,400 equations in a third of the time of the default solver.
 .option klu
 
-* Start the replica flop at 1, so a stale pass cannot end the calibration early.
-* Set both sides of each latch and its feedback node: under uic a node left at 0 V pulls
-* a lone .ic over within the first 0.1 ns.
-.ic v(xmacro.xreplica.xsense.m1)={vdd} v(xmacro.xreplica.xsense.m2)=0 v(xmacro.xreplica.xsense.mf)={vdd}
-.ic v(xmacro.xreplica.xsense.s1)=0 v(xmacro.xreplica.xsense.s2)={vdd} v(xmacro.xreplica.xsense.sf)=0
+* Set alone, s1 and m1 of the replica flop are pulled over within the first 0.2 ns, so
+* the flop starts at 0 (Design failures, "Replica flop start state"). The calibration
+* deck starts it at 1 with every latch node set.
+.ic v(xmacro.xreplica.xsense.s1)=0 v(xmacro.xreplica.xsense.m1)={vdd}
 
 .control
 save v(READY) v(HALF) i(vdd)

@@ -56,8 +56,9 @@ Review of the plan
      - After reset ctrl judges a REP_Q left over from power-up or an earlier read.
      - high
      - ``cal_q`` is registered with each replica access and doubles as its valid bit.
-     - Macro bench starts the replica flop at 1. The logic bench holds REP_Q at 1 and at X
-       through reset and release (row ``logic_bench``).
+     - The calibration bench starts the replica flop at 1 with every latch node set
+       (rows ``calibration_fail`` and ``calibration_code``). The logic bench holds REP_Q at
+       1 and at X through reset and release (row ``logic_bench``).
    * - R6
      - A pass at CODE = 15 wraps the code to 0 with READY high and CAL_FAIL low.
      - medium

@@ -643,12 +643,18 @@ Cause
    error that the step control accepts, so such a step is not refused. This cause was
    read from the record and the solver's rules. No smaller deck reproduced it.
 Fix
-   The macro and calibration decks share ``benches/macro_core.sp``, which sets both sides
-   and the feedback node of each latch of the replica flop (m1, m2, mf, s1, s2, sf). With
-   the patch applied, REP_Q then held at 1.2 V from 0.1 ns to the end of the run, and the
-   search ended at its first access with code 1 in 4 clocks, so the ``calibration_code``
-   row fails for the reason the fault models (same bench, copy with the patch). The
-   numerical flip itself was not removed, and it can still happen in a long run.
+   The calibration deck (and the 100 MHz deck of ``make fast``) take their circuit from
+   ``benches/macro_core.sp``, which sets both sides and the feedback node of each latch of
+   the replica flop (m1, m2, mf, s1, s2, sf). With the patch applied, REP_Q then held at
+   1.2 V from 0.1 ns to the end of the run, and the search ended at its first access with
+   code 1 in 4 clocks, so the ``calibration_code`` row fails for the reason the fault
+   models (same bench, copy with the patch). The numerical flip itself was not removed,
+   and it can still happen in a long run. The macro and power decks keep the two lines
+   they had, so their flop starts at 0. With every node set, the typical macro run
+   stopped on a NaN iterate at 3.352 us, inside the pattern, where it had run to its end
+   before (``signoff sim ... macro --corner tt --at vdd=1.2 --at temp=27``). ctrl judges
+   REP_Q only after an access at the current code, so neither start state can end the
+   search (logic bench, REP_Q held at 1 and at X through reset).
 
 Power run stops with read data at 1e-3
 --------------------------------------
