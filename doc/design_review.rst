@@ -190,3 +190,99 @@ Review of the first landing
      - Per-column read foot held at VDD outside reads (``cells/read_foot.sp``).
      - Leakage bench, ``standby_leakage`` on the extracted array; array bench
        ``standby_leakage_array``.
+
+Review of the landed design
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A failed calibration passes every row. With REP_Q stuck at 0 ctrl raises READY with
+       CAL_FAIL at code 15 within 64 clocks, and reads still pass at any code, because the
+       fixed strobe path alone is about twice a column's access. With the replica flop's
+       clock cut, its slave flipped numerically and the search ended at code 7.
+     - high
+     - Rows hold CAL_FAIL at 0 and the code in 3 to 13 at every macro point. A short
+       calibration bench at typical starts the replica flop at 1 with every latch node set
+       (Design failures, "Replica flop start state"). The strobe that makes code 0 read
+       wrongly is not built yet.
+     - Rows ``cal_fail``, ``cal_code`` and their typical rows (macro bench),
+       ``calibration_fail`` and ``calibration_code`` (calibration bench). The planted fault
+       ``replica_clock_cut`` ends the search at code 1 and fails ``calibration_code``.
+   * - D2
+     - The power bench read only rows it had never written, so every read returned 0 and
+       no read bitline moved.
+     - medium
+     - Each write of 0xAAAA or 0x5555 is read back in the next cycle, and the post script
+       checks every read and splits the energy per read and per write.
+     - Row ``power`` and the own row ``power_reads`` (power bench).
+   * - D3
+     - Read access stops at SO, an internal node, and no figure gives clock to Q.
+     - medium
+     - The replica bench times RWL15 to Q and the falling clock to Q at the calibrated code.
+     - Replica bench figures ``rwl_to_q_ns`` and ``clk_to_q_ns`` at the five corners,
+       printed in the README and the datasheet.
+   * - D4
+     - The per-bit standby figure counts the array alone. The whole core draws about
+       1.1 uA at ff, 1.32 V, 85 C, mostly through the off PMOS of each sense inverter.
+     - medium
+     - The leakage bench prints the core's standby current with its split by block, and
+       a stretch row aims at half of it.
+     - Leakage bench ``macro_standby_na`` and the stretch row ``macro_standby``.
+
+Review of the plan for the strobe redesign
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Targets set in column accesses (fixed path, replica, tap) leave code 15 strobing
+       before the replica, so every die would end with CAL_FAIL.
+     - high
+     - The replica's lead over the fixed path is budgeted directly, 4 to 10 taps at all 20
+       supply and temperature points (model), and the tap is derived from it. Not built yet.
+     - The model's lead table, with the redesign.
+   * - P2
+     - The model's margin in sigma is linearised and reads 64 sigma at ss, where the
+       read-current shortfall that misses the strobe is about 5 to 6 sigma.
+     - high
+     - The margin is the least distance, in sigma of the read stack's gate offset, the
+       trip and the replica's stack offset, to a draw that just misses the strobe (Design
+       failures, "Margin in sigma from the read-current shortfall").
+     - Row ``model_margin_sigma`` (model bench, two samples at each corner), unmet at ss
+       and sf and listed in ``signoff/pending``.
+   * - P3
+     - The listed ways to shorten the fixed path cannot reach its target, and a strobe
+       from the replica bitline ends every search at code 1.
+     - high
+     - The wave enters the delay line at stage 15 - CODE and STROBE comes from the last
+       stage, so no transmission-gate tree sits in the path. The target is held at
+       STROBE_RD. Not built yet.
+     - Replica bench, a row of the project's own with the redesign.
+   * - P4
+     - Taps shorter than an unstarved stage's own delay stop tracking the read current.
+     - medium
+     - At least 70% of a tap is starved delay at ff, 1.32 V, 85 C. Not built yet.
+     - A short delay-line bench with the starving gate forced to VDD, with the redesign.
+   * - P5
+     - With every macro run whole the sign-off needs 90 to 113 minutes, and extraction of
+       the periphery, a 100 MHz run and a calibration bench would pass the 120-minute stop.
+     - high
+     - A CPU table of each bench from a CI run, with the stand-in runs' CPU for the runs
+       that stop. The 100 MHz run (``make fast``) and the model's supply sweep
+       (``make datasheet``) run outside CI.
+     - Design failures, "Cost of the sign-off, bench by bench".
