@@ -19,13 +19,14 @@ array: cells/array16x16.sp
 cells/array16x16.sp: scripts/array_netlist.py
 	$(PYTHON) scripts/array_netlist.py > $@
 
-stimulus: tests/cases/macro_stimulus.sp tests/cases/fast_stimulus.sp tests/cases/power_stimulus.sp tests/cases/read_state.sp
+stimulus: tests/cases/macro_stimulus.sp tests/cases/fast_stimulus.sp tests/cases/power_stimulus.sp tests/cases/read_state.sp tests/cases/standby_state.sp
 
-tests/cases/macro_stimulus.sp tests/cases/fast_stimulus.sp tests/cases/power_stimulus.sp tests/cases/read_state.sp: bigstrobe/pattern.py
+tests/cases/macro_stimulus.sp tests/cases/fast_stimulus.sp tests/cases/power_stimulus.sp tests/cases/read_state.sp tests/cases/standby_state.sp: bigstrobe/pattern.py
 	$(PYTHON) -m bigstrobe.pattern macro > tests/cases/macro_stimulus.sp
 	$(PYTHON) -m bigstrobe.pattern fast > tests/cases/fast_stimulus.sp
 	$(PYTHON) -m bigstrobe.pattern power > tests/cases/power_stimulus.sp
 	$(PYTHON) -m bigstrobe.pattern read > tests/cases/read_state.sp
+	$(PYTHON) -m bigstrobe.pattern standby > tests/cases/standby_state.sp
 
 # The committed generated files must equal what their generators give now.
 generated-check:
@@ -35,11 +36,13 @@ generated-check:
 	$(PYTHON) -m bigstrobe.pattern fast > $(BUILD)/generated/fast_stimulus.sp
 	$(PYTHON) -m bigstrobe.pattern power > $(BUILD)/generated/power_stimulus.sp
 	$(PYTHON) -m bigstrobe.pattern read > $(BUILD)/generated/read_state.sp
+	$(PYTHON) -m bigstrobe.pattern standby > $(BUILD)/generated/standby_state.sp
 	diff -q $(BUILD)/generated/array16x16.sp cells/array16x16.sp
 	diff -q $(BUILD)/generated/macro_stimulus.sp tests/cases/macro_stimulus.sp
 	diff -q $(BUILD)/generated/fast_stimulus.sp tests/cases/fast_stimulus.sp
 	diff -q $(BUILD)/generated/power_stimulus.sp tests/cases/power_stimulus.sp
 	diff -q $(BUILD)/generated/read_state.sp tests/cases/read_state.sp
+	diff -q $(BUILD)/generated/standby_state.sp tests/cases/standby_state.sp
 
 ctrl:
 	mkdir -p $(BUILD)/ctrl

@@ -707,3 +707,29 @@ Fix
    halves the offset variance and doubles the current. The same estimate gives about 9.5 sigma at ss with the strobe where it is, if the
    replica's load doubles with it. That change reaches the bitcell, the drawn array and every bench, and is left to
    the strobe redesign.
+
+Standby current of the sense columns
+------------------------------------
+
+Symptom
+   The whole core drew 1,051.1 nA in standby at ff, 1.32 V, 85 C, against 1.124 nA per bit
+   (288 nA for 256 bits) in the array's own row. The sense columns took 267.0 nA of it,
+   16.7 nA each, most of it through the off 2 um PMOS of the sense inverter (leakage bench
+   with each block on a supply of its own, ``signoff sim ... leakage --corner ff``).
+Cause
+   While RBL is precharged the sense PMOS sees its full VDS with its gate at VDD, and a
+   0.13 um PMOS of 2 um leaks 7.5 nA there.
+Fix
+   Not adopted. A 2.5 um, 0.2 um PMOS kept the trip within 0.02 VDD at every corner (trip
+   bench: 0.614, 0.583, 0.648, 0.613 and 0.582 VDD at tt, ss, ff, sf and fs), read access
+   at ss rose from 2.04 to 2.11 ns, the replica bench read row 15 correctly with 6.90 taps
+   of lead at tt and 8.57 at ss, and the core's standby current fell to 958.6 nA. The
+   typical macro run with it then stopped on a NaN iterate at 0.902 us ("trouble with
+   node clk", ``signoff sim ... macro --corner tt --at vdd=1.2 --at temp=27``), so the
+   pattern row could not be judged. Two stacked 2 um PMOS leaked as little but lowered
+   the trip by 0.02 to 0.05 VDD, and two stacked 4 um devices kept the trip with four
+   times the gate load on RBL (block screen of the sense inverter). The split by block
+   stays in the leakage bench, and the stretch row ``macro_standby`` (540 nA) stands
+   unmet. Even with no sense leakage the other blocks add up to about 780 nA, so the
+   decoder (216.6 nA), the replica column (166.5 nA) and the write drivers (152.9 nA)
+   need cuts too.

@@ -1,0 +1,134 @@
+"""Tests of the leakage bench's core copy with one supply a block."""
+
+import re
+from pathlib import Path
+
+from bigstrobe.replica_read import logical_lines
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# block of each instance, by its name without the column number
+BLOCKS = {
+    "XDEC": "decoder",
+    "XARRAY": "array",
+    "XFOOT": "feet",
+    "XSENSE": "sense",
+    "XWRITE": "write",
+    "XREPLICA": "replica",
+    "XDELAY": "delay",
+    "XWIRES": None,
+}
+
+
+def subckt(text, name):
+    """Ports and instances (name to nets and cell) of one subcircuit."""
+    ports = None
+    instances = {}
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if words[1].lower() == name.lower():
+                ports = words[2:]
+            continue
+        if keyword == ".ends":
+            if ports is not None:
+                return ports, instances
+            continue
+        if ports is not None and keyword.startswith("x"):
+            instances[words[0].upper()] = (words[1:-1], words[-1])
+    raise ValueError(f"no subcircuit {name}")
+
+
+def differences(macro_text, blocks_text):
+    """Where the copy differs from the macro other than in its supply nets."""
+    macro_ports, macro = subckt(macro_text, "bigstrobe")
+    block_ports, blocks = subckt(blocks_text, "bigstrobe_blocks")
+    found = []
+
+    # check the ports
+    supplies = [port for port in block_ports if port.upper().startswith("VDD_")]
+    if [p for p in block_ports if p not in supplies] != [p for p in macro_ports if p != "VDD"]:
+        found.append("ports other than the supplies differ")
+
+    # check every instance
+    if set(macro) != set(blocks):
+        found.append(f"instances differ: {sorted(set(macro) ^ set(blocks))}")
+    supply_of = {}
+    for name in sorted(set(macro) & set(blocks)):
+        nets, cell = macro[name]
+        copy_nets, copy_cell = blocks[name]
+        block = BLOCKS[re.sub(r"\d+$", "", name)]
+        if cell != copy_cell or len(nets) != len(copy_nets):
+            found.append(f"{name}: cell or net count differs")
+            continue
+        for net, copy in zip(nets, copy_nets):
+            if net == "VDD":
+                if copy in supplies:
+                    supply_of.setdefault(block, set()).add(copy)
+                else:
+                    found.append(f"{name}: VDD became {copy}, not a supply pin")
+            elif net != copy:
+                found.append(f"{name}: {net} became {copy}")
+
+    # check that each block has one supply of its own
+    for block, nets in supply_of.items():
+        if len(nets) != 1:
+            found.append(f"{block} draws from {sorted(nets)}")
+    owners = [net for nets in supply_of.values() for net in nets]
+    if len(owners) != len(set(owners)):
+        found.append("two blocks share a supply")
+    return found
+
+
+def read(path):
+    return (ROOT / path).read_text()
+
+
+def test_copy_matches_macro():
+    print("comparing benches/standby_blocks.sp with cells/bigstrobe.sp")
+    assert differences(read("cells/bigstrobe.sp"), read("benches/standby_blocks.sp")) == []
+
+
+def test_every_block_has_a_supply():
+    print("checking that the copy has seven supplies")
+    ports, _ = subckt(read("benches/standby_blocks.sp"), "bigstrobe_blocks")
+    assert len([port for port in ports if port.startswith("VDD_")]) == 7
+
+
+def test_swapped_net_is_found():
+    print("checking that a swapped net is found")
+    copy = read("benches/standby_blocks.sp").replace(
+        "XSENSE3 RBL3 PCH_B", "XSENSE3 RBL4 PCH_B")
+    assert any("XSENSE3" in item for item in differences(read("cells/bigstrobe.sp"), copy))
+
+
+def test_missing_instance_is_found():
+    print("checking that a missing instance is found")
+    copy = "\n".join(line for line in read("benches/standby_blocks.sp").splitlines()
+                     if not line.startswith("XWRITE7 "))
+    assert any("XWRITE7" in item for item in differences(read("cells/bigstrobe.sp"), copy))
+
+
+def test_shared_supply_is_found():
+    print("checking that a block on another block's supply is found")
+    copy = read("benches/standby_blocks.sp").replace(
+        "XFOOT5 FOOT_EN FOOT5 VDD_FOOT", "XFOOT5 FOOT_EN FOOT5 VDD_SENSE")
+    assert any("feet" in item for item in differences(read("cells/bigstrobe.sp"), copy))
+
+
+def test_macro_supply_left_in_copy_is_found():
+    print("checking that a block left on the macro's VDD is found")
+    copy = read("benches/standby_blocks.sp").replace(
+        "XDELAY RWL_REP CODE0 CODE1 CODE2 CODE3 BIAS_EN PCH_B STROBE VDD_DELAY",
+        "XDELAY RWL_REP CODE0 CODE1 CODE2 CODE3 BIAS_EN PCH_B STROBE VDD")
+    assert any("XDELAY" in item for item in differences(read("cells/bigstrobe.sp"), copy))
+
+
+def test_garbled_copy_fails():
+    print("checking that a copy without the subcircuit fails")
+    try:
+        differences(read("cells/bigstrobe.sp"), "* empty\n")
+    except ValueError:
+        return
+    raise AssertionError("a copy without bigstrobe_blocks passed")
