@@ -245,15 +245,29 @@ trip counts as a whole low phase late (25 ns).
 | t_fixed, t_tap | decoder, replica column, delay line and control wires, one replica access at code 15 |
 | replica load and current | `replica_column` with the decoder, as for a column |
 | sigma of I_read and V_trip | 64 copies of the cell's read stack and 64 of `rbl_sense` inside one mismatch sample |
+| read current against gate offset | eight copies of the cell's read stack in parallel, the read driver's gate swept from 0.15 VDD to VDD + 0.15 V with the bitline at the middle of the swing |
+| sense delay at the failing slope | `rbl_sense` driven at the slope of the column at its point of failure |
 
-The spread of the access is that of I_read and V_trip carried through the equation, and
-its Gaussian tail beyond the strobe margin gives the bit-error rate per read. The rate
-and the margin in sigma are model figures only. In each corner's run without mismatch
-the bench also runs the read bench's deck (`benches/read.sp`) and prints the difference
-as `access_error_pct`, and it finds the code at each of the four supply and temperature
-extremes of that process and applies it at the other three (the drift table, since a die
-never changes process). The first mismatch sample at tt and ss also sweeps the supply
-from 0.8 to 1.32 V. Each run leaves its points in `model.json` in its run folder.
+The margin in sigma is not a time margin over a linearised spread, because a column
+misses the strobe only when its read current has fallen to about a fifth of nominal. The
+model asks instead how far mismatch must go before a column's sense output just meets
+the calibrated strobe. Three spreads are searched together, each in its own sigma: the
+gate offset of the column's read stack, its sense trip, and the mean gate offset of the
+replica's four stacks, which moves the calibrated code. For each trip and replica draw
+the column's failing offset follows from the access equation, with the sense delay taken
+again at the failing bitline slope, and the margin is the smallest length of the three
+draws at the point of failure. The offset's sigma comes from the copies' currents,
+mapped to a gate offset through a sweep of eight read stacks against an offset on the
+read driver's gate. The Gaussian tail beyond that margin gives the bit-error rate per
+read. The rate and the margin in sigma are model figures only.
+
+In each corner's run without mismatch the bench also runs the read bench's deck
+(`benches/read.sp`) and prints the difference as `access_error_pct`, and it finds the
+code at each of the four supply and temperature extremes of that process and applies it
+at the other three (the drift table, since a die never changes process). With `-D
+model_sweep=--sweep` (`make datasheet`) the first mismatch sample at tt and ss also
+sweeps the supply from 0.8 to 1.32 V. Each run leaves its points in `model.json` in its
+run folder.
 
 ## Logic bench and flow
 
@@ -312,12 +326,15 @@ with one simulation per core, and prints the pending list and its own wall time.
 `make logic` runs the logic bench and the reset test of ctrl, and `make flow` takes ctrl
 through the stock OpenROAD flow, as the sign-off does.
 
-Three more runs stay outside CI, because they are long. `make crossings` runs each block's
+Four more runs stay outside CI, because they are long. `make fast` runs the macro deck's
+pattern at 100 MHz at typical (`benches/fast.sp`, the same circuit as the calibration
+deck) and prints its errors, code and CPU. `make crossings` runs each block's
 shortest bench at the crossings of process, supply and temperature and writes
 `doc/crossings.rst`. `make corners-standin` reruns the macro points whose runs stop on a
 NaN iterate, with the PSP terminal voltages clamped during Newton, and writes
 `doc/corners_standin.rst`. `make datasheet` runs the model, read and leakage benches at
-the points that the datasheet's plots need and draws them (`doc/plot_datasheet.py`).
+the points that the datasheet's plots need, the model with its supply sweep, and draws
+them (`doc/plot_datasheet.py`).
 
 The datasheet, `doc/datasheet.rst`, is what you read first to use the macro: pins,
 cycle, operating range and electrical characteristics.
