@@ -733,3 +733,32 @@ Fix
    unmet. Even with no sense leakage the other blocks add up to about 780 nA, so the
    decoder (216.6 nA), the replica column (166.5 nA) and the write drivers (152.9 nA)
    need cuts too.
+
+Print lines of the replica bench
+--------------------------------
+
+Symptom
+   The replica bench's rule that a sense output which never rises counts as a whole
+   window late could never apply: such a run would have stopped the bench instead.
+Cause
+   ngspice prints nothing on a ``print`` line if any vector on it is missing, and
+   ``t_sense`` shared its line with the figures the bench requires.
+Fix
+   Every measure that may fail prints on a line of its own. The read deck also starts
+   column 14's flop with Q14 high and every latch node set, so its read of a 0 has an
+   edge to time for the clock-to-Q figures.
+
+The macro at 100 MHz
+--------------------
+
+Symptom
+   ``make fast`` (the calibration deck's circuit at a 10 ns clock, tt, 1.2 V, 27 C)
+   calibrated to code 5 with READY at 85.3 ns, then read the checkerboard with 0 errors
+   of 256 bits, and stopped with "timestep too small" at 0.562 us during the
+   complement's writes, after 5,309 timepoints and 1,625.6 s of CPU. The complement was
+   not read, and the run gives no sign-off figure.
+Cause
+   The NaN-iterate stop of "NaN iterates after the read foot".
+Fix
+   None yet. The 256 bits were checked with the macro bench's read check on the part of
+   the record that the run reached.
