@@ -188,6 +188,7 @@ class BlockRun:
 .param vdd={vdd}
 .param replica_wire={self.replica_wire}
 .option gmin=1e-10
+.option klu
 {body}
 .control
 set num_threads=1

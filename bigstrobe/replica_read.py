@@ -218,6 +218,9 @@ def deck(header, netlist, replica_wire, vdd, temp, calibrate, code=TAPS - 1):
 * iterate at ss and fs, 0.9 V.
 .option gmin=1e-10
 
+* KLU solves the core's equations in about a third of the time of the default solver.
+.option klu
+
 .control
 {control(calibrate)}
 .endc

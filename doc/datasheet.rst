@@ -10,8 +10,11 @@ and writes without error from 0.9 to 1.32 V and from -40 to 85 C.
 Every figure below names the run that made it and says whether it comes from the model,
 the schematic or the extracted layout. "Extracted" means the extracted bitcell array with
 the periphery on its schematic and estimated control wires. "CI run" is the ``signoff
-run`` of ``bash .ci/run`` on a clean clone of commit 7a45205, whose circuits, model and
-logic are this release's. "Datasheet runs" are the ``signoff sim`` runs of ``make
+run`` of ``bash .ci/run`` on a clean clone of commit be12cb1, whose circuits and logic
+are this release's. Its model, replica and drift benches used the default sparse
+solver, which this release replaces with KLU. Reruns with KLU gave the same figures to
+the digits printed here, but for a drift margin of 0.879 ns at ff against 0.894 ns
+(Design failures, "Cost of the sign-off, bench by bench"). "Datasheet runs" are the ``signoff sim`` runs of ``make
 datasheet`` on commit 482a313, listed in ``scripts/datasheet_runs.py``, whose circuits
 and benches are also this release's.
 
@@ -159,8 +162,23 @@ Electrical characteristics
      - extracted
    * - Power, alternating reads and writes
      - tt, 1.2 V, 27 C, 50 MHz
-     - 177.5 uW (limit 300 uW)
+     - 189.75 uW (limit 300 uW)
      - CI run, power bench
+     - extracted
+   * - Energy per read
+     - tt, 1.2 V, 27 C, 50 MHz
+     - 3.90 pJ
+     - CI run, power bench
+     - extracted
+   * - Energy per write
+     - tt, 1.2 V, 27 C, 50 MHz
+     - 3.69 pJ
+     - CI run, power bench
+     - extracted
+   * - Standby current of the macro core
+     - ff, 1.32 V, 85 C
+     - 1,051 nA (4.1 nA per bit)
+     - CI run, leakage bench
      - extracted
    * - Hold SNM, smallest of 300 samples
      - 0.9 V, each corner, -40 and 85 C
@@ -212,7 +230,8 @@ The model bench of the CI run gives these figures at each corner's own supply
 and temperature. Transistor access is the read bench's circuit on the extracted array,
 simulated in the same run. The rest are model figures: the code the calibration finds,
 the strobe margin over the slower of columns 0 and 15 at that code, in nanoseconds, in
-taps and in sigma of the access's spread (smaller of two mismatch samples), and the
+taps and in sigma of the mismatch that misses the strobe (smaller of two mismatch
+samples), and the
 least margin when the code found at one supply and temperature extreme of the process is
 used at another.
 
@@ -236,7 +255,7 @@ used at another.
      - 5
      - 1.47 ns
      - 7.3
-     - 125.7
+     - 10.08
      - 1.13 ns
    * - ss, 0.9 V, -40 C
      - 2.038 ns
@@ -245,7 +264,7 @@ used at another.
      - 6
      - 6.20 ns
      - 9.0
-     - 64.2
+     - 5.29
      - 1.41 ns
    * - ff, 1.32 V, 85 C
      - 0.351 ns
@@ -254,7 +273,7 @@ used at another.
      - 5
      - 0.95 ns
      - 6.8
-     - 148.0
+     - 11.03
      - 0.89 ns
    * - sf, 0.9 V, -40 C
      - 1.475 ns
@@ -263,7 +282,7 @@ used at another.
      - 7
      - 4.32 ns
      - 9.1
-     - 65.7
+     - 5.83
      - 1.08 ns
    * - fs, 0.9 V, 85 C
      - 1.065 ns
@@ -272,12 +291,75 @@ used at another.
      - 4
      - 2.91 ns
      - 6.8
-     - 104.5
+     - 7.87
      - 1.00 ns
 
 The specification holds the model's access within 15% of the transistors at every
 corner. The project's own rows ask for a margin of at least 7 sigma (a bit-error rate of
-1.3e-12 per read), at least one tap at ss, and a positive drift margin.
+1.3e-12 per read), at least one tap at ss, and a positive drift margin. The margin in
+sigma is the distance to the least mismatch that makes a column's sense output miss the
+calibrated strobe (read-stack gate offset, sense trip and the replica's stack offset
+together). It stands below 7 sigma at ss and sf, which the strobe redesign must mend.
+
+Every read energy and write energy above carries about 1 pJ of the other access's
+bitline recharge, because the bitlines an access discharges are precharged in the first
+half of the next cycle and the power bench alternates reads and writes.
+
+Read latency at each corner
+---------------------------
+
+The replica bench of the CI run calibrates its code from the tap times of the extracted
+array's corner and then reads row 15, a 1 on Q15 and a 0 on Q14. RWL to Q runs from RWL15
+at VDD/2 to the slower Q at VDD/2, CLK to Q from the falling clock. RWL to SO, the
+specification's read access, stops at the sense output before the flop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 18 18 18 14
+
+   * - Corner
+     - Code
+     - RWL to SO
+     - RWL to Q
+     - CLK fall to Q
+     - Strobe lead
+   * - tt, 1.2 V, 27 C
+     - 5
+     - 0.518 ns
+     - 2.41 ns
+     - 2.88 ns
+     - 7.2 taps
+   * - ss, 0.9 V, -40 C
+     - 6
+     - 2.030 ns
+     - 9.45 ns
+     - 10.78 ns
+     - 8.7 taps
+   * - ff, 1.32 V, 85 C
+     - 5
+     - 0.348 ns
+     - 1.60 ns
+     - 1.94 ns
+     - 6.7 taps
+   * - sf, 0.9 V, -40 C
+     - 7
+     - 1.467 ns
+     - 6.58 ns
+     - 7.54 ns
+     - 8.7 taps
+   * - fs, 0.9 V, 85 C
+     - 4
+     - 1.057 ns
+     - 4.79 ns
+     - 5.70 ns
+     - 6.6 taps
+
+Over the 30 mismatch samples at ss, 0.9 V, -40 C the codes ran from 5 to 8 and CLK to Q
+reached 11.76 ns. Q follows the calibrated strobe, not the bitline, so the latency is
+set by the strobe's margin over the slowest column. A 100 MHz run at typical (``make
+fast``) calibrated to code 5 and read the checkerboard with no error in 256 bits before
+it stopped on a NaN iterate in the complement's writes (Design failures, "The macro at
+100 MHz"), so no clock period is characterised yet.
 
 Plots
 -----
@@ -290,16 +372,9 @@ of the CI run, the transistor points from the datasheet runs.
 Read access against supply at each corner's temperature. Lines are the model, circles
 the read bench's circuit on the extracted array.
 
-.. image:: margin_sigma.png
-
-Strobe margin in sigma against supply, from the first mismatch sample at tt and ss (model
-figure).
-
-.. image:: ber_supply.png
-
-Decimal logarithm of the bit-error rate per read against supply, from the same samples
-(model figure). The dashed line is 1e-12. The rate is the Gaussian tail beyond the strobe
-margin, so far below 1e-12 it says only that the margin is many sigma wide.
+The plots of the margin in sigma and of the bit-error rate against supply came from the
+earlier, linearised margin and were withdrawn. ``make datasheet`` draws them again from
+the model's supply sweep, and has not been run on this release.
 
 .. image:: code_corners.png
 

@@ -762,3 +762,89 @@ Cause
 Fix
    None yet. The 256 bits were checked with the macro bench's read check on the part of
    the record that the run reached.
+
+Cost of the sign-off, bench by bench
+------------------------------------
+
+Symptom
+   ``bash .ci/run`` on a clean clone of be12cb1 spent 6,499 s in the macro
+   configuration's rows alone, against 3,991 s in the CI run of 7a45205, and so passed
+   the limit of 90 minutes, and with the planted faults the stop at 120.
+Cause
+   The machine ran the same work about a third slower: the typical macro run took
+   2,311 s of CPU against 1,760 s, with the same 7,859 timepoints and 60,158 iterations.
+   The release also added work. The CPU of each bench in that run, with eight runs at a
+   time on eight cores (ngspice's analysis time for the decks, the run's elapsed time for
+   the command benches):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - CPU each
+        - CPU in all
+      * - macro
+        - 22
+        - 107 to 2,372 s
+        - 21,461 s
+      * - replica
+        - 35
+        - 377 to 598 s
+        - 17,728 s
+      * - model
+        - 15
+        - 107 to 831 s
+        - 5,446 s
+      * - drift
+        - 4
+        - 446 to 512 s
+        - 1,930 s
+      * - power
+        - 1
+        - 1,871 s
+        - 1,871 s
+      * - leakage
+        - 1
+        - 1,348 s
+        - 1,348 s
+      * - read
+        - 1
+        - 390 s
+        - 390 s
+      * - calibration
+        - 1
+        - 200 s
+        - 200 s
+      * - cell, trip, flow, logic, model_point
+        - 453
+        - under 80 s
+        - about 600 s
+
+   Five of the 22 macro runs end, at 1,994 to 2,372 s each (2,238 s on average). The 16
+   corner runs and the 0.8 V run that stop cost 107 to 1,671 s. Had all 22 run whole at
+   about 2,240 s, the macro bench alone would cost about 49,300 s and the whole sign-off
+   about 79,000 s, 164 minutes of eight cores before the planted faults. The stand-in runs'
+   own CPU was not measured in this release (``make corners-standin`` was not rerun,
+   because no circuit changed). The power run costs twice its earlier figure, because
+   its deck keeps ``reltol=1e-4`` (entry "Power run stops with read data at 1e-3"), and
+   the leakage bench twice, because it holds a second copy of the core for the split by
+   block.
+Fix
+   Partial. The replica, drift and model decks used ngspice's default sparse solver,
+   where the macro and power decks had KLU. With ``.option klu`` the replica bench at tt
+   took 202 s of CPU against about 400 s for the same deck with the sparse solver run
+   beside it, with every figure equal to the last printed digit (7.1604 taps, code 5,
+   2.4096 ns RWL to Q). The replica and drift benches and the model bench at every
+   corner, with their samples, were rerun with KLU before it went in (``signoff sim``
+   with the machine shared by the CI run). The replica bench gave the same code, lead and
+   read errors as the CI run at all five corners, to the last printed digit, and a least
+   lead of 7.0214 taps over the 30 samples against 7.0212. The model gave the same
+   margins in sigma to three decimals, 8.99 taps on ``model_margin_slow`` and a drift
+   margin of 0.879 ns at ff against 0.894 ns. The planted short keeper still failed
+   ``read_replica_extracted`` (-36.3 taps at sf). That saves about 10,000 s of the 51,000,
+   so the sign-off should fall to about 95 minutes on this machine, still over 90. The
+   CI run itself took 8,039 s in all, 1,469 s of it in the planted faults, with these
+   verification runs sharing the machine for its last 30 minutes. The projection with
+   every macro run whole stays far above 110 minutes, so the next step is a cheaper
+   macro run, not fewer checks.

@@ -79,11 +79,13 @@ READY record and checks all 512 read bits 1 ns before each following rising edge
 ## Results
 
 Each figure names the run that made it. "CI run" is the `signoff run` of each
-configuration inside `bash .ci/run` on a clean clone of commit 7a45205, whose netlists,
-benches, model, logic and flow are those described here. It simulates the extracted
-array in every bench that holds it, so "extracted" below means the extracted array with
-the periphery on its schematic and estimated control wires. "Model" figures come from
-`bigstrobe/model.py`, whose parameters are block simulations of the same run and corner.
+configuration inside `bash .ci/run` on a clean clone of commit be12cb1, whose netlists,
+benches, model, logic and flow are those described here but for the solver of the model
+and replica decks (Design failures, "Cost of the sign-off, bench by bench"). It simulates
+the extracted array in every bench that holds it, so "extracted" below means the
+extracted array with the periphery on its schematic and estimated control wires.
+"Model" figures come from `bigstrobe/model.py`, whose parameters are block simulations of
+the same run and corner.
 
 | row | limit | figure | run | source |
 |---|---|---|---|---|
@@ -96,7 +98,7 @@ the periphery on its schematic and estimated control wires. "Model" figures come
 | write_margin | >= 100 mV | 177.1 mV, smallest of 300 samples | CI run, cell bench, same runs | schematic |
 | standby_leakage | <= 1.5 nA/bit | 1.124 nA per bit | CI run, leakage bench, ff, 1.32 V, 85 C | extracted |
 | standby_leakage_array | <= 1.5 nA/bit | 1.013 nA per bit | CI run, array bench, ff, 1.32 V, 85 C | extracted |
-| power | <= 300 uW | 177.5 uW | CI run, power bench, tt | extracted |
+| power | <= 300 uW | 189.75 uW, every read returning a word written before it (3.90 pJ a read, 3.69 pJ a write) | CI run, power bench, tt | extracted |
 | trip_offset_sigma | reported | 6.8 mV at tt, at most 9.2 mV | CI run, trip bench, 30 samples, 5 corners | schematic |
 | model_agreement | <= 15% | 5.25% at ff, 4.08% at fs, 1.89% at ss, 1.82% at sf, 0.97% at tt | CI run, model bench against the read bench's circuit in the same run | model against extracted |
 | logic_bench | 0 failures | 0 of 152 checks | CI run, logic bench | RTL in Icarus |
@@ -106,57 +108,116 @@ the periphery on its schematic and estimated control wires. "Model" figures come
 | flow_route | 0 violations | 0 | CI run, flow bench | routed layout |
 | strobe_once (own) | 0 cycles | 0 at tt and at the 4 corner points whose runs end | CI run, macro bench | extracted |
 | unselected_wordline (own) | <= 10% of VDD | 4.28% at tt, at most 4.83% (ff, 0.9 V, 85 C) at the corner points whose runs end | CI run, macro bench | extracted |
+| cal_fail, cal_code (own) | CAL_FAIL 0, code 3 to 13 | 0 and code 5 at tt, 0 and codes 5 and 6 at the 4 corner points whose runs end; the 16 that stop give no figure (`signoff/pending`) | CI run, macro bench | extracted |
+| calibration_fail, calibration_code (own) | CAL_FAIL 0, code 3 to 13 | 0, code 5 in 8 clocks | CI run, calibration bench, tt | extracted |
+| power_reads (own) | 0 errors | 0 of 128 bits | CI run, power bench, tt | extracted |
+| macro_standby (own, stretch) | <= 540 nA | 1,051 nA, unmet | CI run, leakage bench, ff, 1.32 V, 85 C | extracted |
 | read_replica_extracted (own) | >= 1 tap | 6.61 taps at least (fs), code 4 to 7 at the five corners | CI run, replica bench | extracted |
 | read_replica_q (own) | 0 errors | 0 at the five corners | CI run, replica bench | extracted |
-| read_replica_mismatch (own) | >= 1 tap | 7.02 taps (5.36 ns), smallest of 30 samples, code 5 to 8 | CI run, replica bench, ss, 0.9 V, -40 C | extracted |
+| read_replica_mismatch (own) | >= 1 tap | 7.02 taps, smallest of 30 samples, code 5 to 8 | CI run, replica bench, ss, 0.9 V, -40 C | extracted |
 | drift_reads_cold, drift_reads_hot (own) | 0 errors | 0 at ss and ff, both ways | CI run, drift bench | extracted |
-| model_margin_sigma (own) | >= 7 sigma | 64.2 sigma at least (ss), 65.7 at sf, 104.5 at fs, 125.7 at tt, 148.0 at ff; read-current sigma 3.2 to 10.7%, trip sigma 4.9 to 13.3 mV | CI run, model bench, 2 mismatch samples at each corner | model |
+| model_margin_sigma (own) | >= 7 sigma | unmet at ss (5.29 and 6.03) and sf (5.83 and 6.59); 7.87 at fs, 10.08 at tt and 11.03 at ff, smallest of two samples (`signoff/pending`) | CI run, model bench, 2 mismatch samples at each corner | model |
 | model_margin_slow (own) | >= 1 tap | 8.99 taps (6.20 ns, code 6) | CI run, model_point bench, ss, 0.9 V, -40 C | model |
 | model_drift_margin (own) | >= 0 ns | 0.894 ns at least (ff), 1.00 to 1.41 ns at the other corners | CI run, model bench | model |
 
-The `.ci/run` of these figures took 4,653 s with nothing else on the machine, of which the
-sign-off's rows took 3,991 s and its planted faults 615 s. The
-planted faults were caught: the short keeper (`tests/faults/short_keeper.patch`) failed
-`read_replica_extracted`, the keeper drawn with width and length swapped
-(`tests/faults/keeper_swapped.patch`) failed `model_margin_slow` (the model's margin
-went to -15.4 taps, no column reaching the trip), the state machine that forgets its
-margin tap (`tests/faults/no_margin_tap.patch`) failed `logic_bench`, and the substrate
-ties of the first row only (`tests/faults/ties_first_row_only.patch`) failed the own
-LU.b check.
+The `.ci/run` of these figures took 8,039 s, of which the sign-off's rows took 6,499 s
+and its planted faults 1,469 s, over the 90 minutes that CI is allowed. Design runs
+sharing the machine slowed its last 30 minutes. The CPU of each bench and the switch of
+the model, replica and drift decks to KLU, which saves about a fifth of the sign-off, are
+in Design failures, "Cost of the sign-off, bench by bench".
+
+The margin in sigma is the least mismatch, in sigma of the read stack's gate offset, the
+sense trip and the replica's stack offset together, at which a column just meets the
+strobe. At ss the failing column keeps 22 to 24% of its read current, 5.3 to 6.0 sigma of
+a 35 to 41 mV gate-referred spread. The linearised figure of earlier releases read 64 to
+162 sigma in the same runs.
+
+### Read latency
+
+The replica bench reads row 15 at its calibrated code and times Q15 (a 1) and Q14 (a 0)
+from RWL15 and from the falling clock, taking the slower bit (CI run, extracted).
+
+| corner | code | RWL to SO | RWL to Q | CLK fall to Q |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 5 | 0.518 ns | 2.41 ns | 2.88 ns |
+| ss, 0.9 V, -40 C | 6 | 2.030 ns | 9.45 ns | 10.78 ns |
+| ff, 1.32 V, 85 C | 5 | 0.348 ns | 1.60 ns | 1.94 ns |
+| sf, 0.9 V, -40 C | 7 | 1.467 ns | 6.58 ns | 7.54 ns |
+| fs, 0.9 V, 85 C | 4 | 1.057 ns | 4.79 ns | 5.70 ns |
+
+Q follows the calibrated strobe, not the bitline, so RWL to Q is RWL to SO plus the
+strobe's lead over the slowest column. Over the 30 mismatch samples at ss, CLK to Q reached
+11.76 ns. `make fast` ran the macro at 100 MHz at typical: calibration ended at code 5,
+and the checkerboard read with no error in 256 bits before the run stopped on a NaN
+iterate at 0.562 us in the complement's writes (1,626 s of CPU, Design failures, "The
+macro at 100 MHz").
+
+### Standby current of the macro
+
+The leakage bench also holds a copy of the core with each block on a supply of its own,
+in the same standby state (clock high, wordlines low, bitlines precharged, delay-line
+bias off). The parts add up to the core's own figure (CI run, ff, 1.32 V, 85 C,
+extracted array).
+
+| block | standby current |
+|---|---|
+| row decoder | 216.6 nA |
+| array | 150.1 nA |
+| read feet | 23.4 nA |
+| sense columns (16) | 267.0 nA, 16.7 nA each |
+| write drivers | 152.9 nA |
+| replica column | 166.5 nA |
+| delay line, bias off | 74.7 nA |
+| whole core | 1,051.1 nA (4.1 nA per bit) |
+
+The specification's row counts the array and its bitlines alone (1.124 nA per bit). A
+longer sense PMOS cut the core to 958.6 nA but moved the typical macro run's NaN stop
+into the pattern, so it was not adopted (Design failures, "Standby current of the sense
+columns").
+
+The planted faults were caught: the short keeper (`tests/faults/short_keeper.patch`)
+failed `read_replica_extracted`, the keeper drawn with width and length swapped
+(`tests/faults/keeper_swapped.patch`) failed `model_margin_slow`, the state machine that
+forgets its margin tap (`tests/faults/no_margin_tap.patch`) failed `logic_bench`, the
+replica sense wired with its clock to ground (`tests/faults/replica_clock_cut.patch`)
+ended the calibration at code 1 and failed `calibration_code`, and the substrate ties of
+the first row only (`tests/faults/ties_first_row_only.patch`) failed the own LU.b check.
 
 ### Calibration and cost of every macro run
 
-The code is the one the macro calibrated, read at the end of each run of the CI run on
-ecaaae5, whose macro runs are those of this release. Every
-run but ss, 0.9 V, 85 C had finished its calibration before it ended or stopped. A stop
-is "time step too small" after a NaN iterate (Design failures, "NaN iterates after the
-read foot"). CPU is ngspice's analysis time with eight sign-off runs and four to seven
-stand-in runs sharing the eight cores, so it is about 1.5 times the time of a run alone.
+The code and CAL_FAIL are those the macro deck printed one clock edge after READY in
+each run of the CI run on be12cb1. Every run but ss, 0.9 V, 85 C had finished its
+calibration before it ended or stopped, and a run that stops still prints them, although
+the sign-off voids every figure of such a run. A stop is "time step too small" after a
+NaN iterate (Design failures, "NaN iterates after the read foot"). CPU is ngspice's
+analysis time with eight sign-off runs sharing the eight cores. Timepoints and
+iterations equal those of the CI run on ecaaae5 run for run, because the macro deck's
+circuit is unchanged since.
 
-| corner | VDD | temp | code | end | timepoints | iterations | CPU |
-|---|---|---|---|---|---|---|---|
-| tt | 1.2 V | 27 C | 5 | end | 7,859 | 60,158 | 1,760 s |
-| tt | 0.8 V | 27 C | 6 | stop at 0.558 us | 907 | 8,297 | 384 s |
-| tt | 0.9 V | -40 C | 6 | stop at 0.754 us | 1,350 | 11,909 | 258 s |
-| tt | 1.32 V | -40 C | 6 | stop at 1.602 us | 3,394 | 27,865 | 626 s |
-| tt | 0.9 V | 85 C | 5 | stop at 2.503 us | 4,900 | 44,008 | 1,008 s |
-| tt | 1.32 V | 85 C | 5 | end | 8,117 | 55,566 | 1,555 s |
-| ss | 0.9 V | -40 C | 6 | stop at 0.605 us | 1,070 | 10,485 | 225 s |
-| ss | 1.32 V | -40 C | 5 | stop at 1.052 us | 2,143 | 17,777 | 395 s |
-| ss | 0.9 V | 85 C | none | stop at 0.254 us, in calibration | 344 | 2,950 | 62 s |
-| ss | 1.32 V | 85 C | 5 | stop at 1.502 us | 3,034 | 23,515 | 528 s |
-| ff | 0.9 V | -40 C | 7 | stop at 0.804 us | 1,456 | 12,385 | 281 s |
-| ff | 1.32 V | -40 C | 6 | end | 8,260 | 60,694 | 2,118 s |
-| ff | 0.9 V | 85 C | 5 | end | 7,201 | 60,969 | 2,247 s |
-| ff | 1.32 V | 85 C | 5 | end | 7,741 | 51,747 | 1,969 s |
-| sf | 0.9 V | -40 C | 7 | stop at 0.756 us | 1,386 | 12,968 | 308 s |
-| sf | 1.32 V | -40 C | 6 | stop at 0.952 us | 1,848 | 14,639 | 351 s |
-| sf | 0.9 V | 85 C | 7 | stop at 0.705 us | 1,213 | 10,640 | 418 s |
-| sf | 1.32 V | 85 C | 5 | stop at 0.852 us | 1,572 | 11,631 | 526 s |
-| fs | 0.9 V | -40 C | 5 | stop at 0.502 us | 810 | 6,577 | 292 s |
-| fs | 1.32 V | -40 C | 5 | stop at 0.652 us | 1,181 | 9,045 | 417 s |
-| fs | 0.9 V | 85 C | 5 | stop at 0.803 us | 1,394 | 11,457 | 532 s |
-| fs | 1.32 V | 85 C | 5 | stop at 2.025 us | 4,117 | 29,043 | 1,389 s |
+| corner | VDD | temp | code | CAL_FAIL | end | timepoints | iterations | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 V | 27 C | 5 | 0 | end | 7,859 | 60,158 | 2,311 s |
+| tt | 0.8 V | 27 C | 6 | 0 | stop at 0.558 us | 907 | 8,297 | 325 s |
+| tt | 0.9 V | -40 C | 6 | 0 | stop at 0.754 us | 1,350 | 11,909 | 455 s |
+| tt | 1.32 V | -40 C | 6 | 0 | stop at 1.602 us | 3,394 | 27,865 | 1,089 s |
+| tt | 0.9 V | 85 C | 5 | 0 | stop at 2.503 us | 4,900 | 44,008 | 1,671 s |
+| tt | 1.32 V | 85 C | 5 | 0 | end | 8,117 | 55,566 | 2,183 s |
+| ss | 0.9 V | -40 C | 6 | 0 | stop at 0.605 us | 1,070 | 10,485 | 414 s |
+| ss | 1.32 V | -40 C | 5 | 0 | stop at 1.052 us | 2,143 | 17,777 | 722 s |
+| ss | 0.9 V | 85 C | none | none | stop at 0.254 us, in calibration | 344 | 2,950 | 107 s |
+| ss | 1.32 V | 85 C | 5 | 0 | stop at 1.502 us | 3,034 | 23,515 | 925 s |
+| ff | 0.9 V | -40 C | 7 | 0 | stop at 0.804 us | 1,456 | 12,385 | 465 s |
+| ff | 1.32 V | -40 C | 6 | 0 | end | 8,260 | 60,694 | 2,372 s |
+| ff | 0.9 V | 85 C | 5 | 0 | end | 7,201 | 60,969 | 2,332 s |
+| ff | 1.32 V | 85 C | 5 | 0 | end | 7,741 | 51,747 | 1,994 s |
+| sf | 0.9 V | -40 C | 7 | 0 | stop at 0.756 us | 1,386 | 12,968 | 490 s |
+| sf | 1.32 V | -40 C | 6 | 0 | stop at 0.952 us | 1,848 | 14,639 | 537 s |
+| sf | 0.9 V | 85 C | 7 | 0 | stop at 0.705 us | 1,213 | 10,640 | 395 s |
+| sf | 1.32 V | 85 C | 5 | 0 | stop at 0.852 us | 1,572 | 11,631 | 485 s |
+| fs | 0.9 V | -40 C | 5 | 0 | stop at 0.502 us | 810 | 6,577 | 228 s |
+| fs | 1.32 V | -40 C | 5 | 0 | stop at 0.652 us | 1,181 | 9,045 | 348 s |
+| fs | 0.9 V | 85 C | 5 | 0 | stop at 0.803 us | 1,394 | 11,457 | 464 s |
+| fs | 1.32 V | 85 C | 5 | 0 | stop at 2.025 us | 4,117 | 29,043 | 1,148 s |
 
 The 16 corner points and the 0.8 V run that stop were rerun by `make corners-standin`
 on the same decks with the PSP terminal voltages clamped during Newton. All 17 ran to
