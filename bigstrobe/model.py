@@ -493,7 +493,7 @@ def sampled_figures(run, own, sweep, vdd, temp, record):
     }
     record["spread"] = {"sigma_read": spread["sigma_read"], "sigma_trip": spread["sigma_trip"],
                         "sigma_offset": sigma_offset, "access_sigma": linear,
-                        "margin": {key: value for key, value in margin.items()}}
+                        "margin": dict(margin)}
     if not sweep:
         return figures
 

@@ -699,8 +699,10 @@ Fix
    (``signoff sim ... model --samples 2`` at each corner, before the offset sweep was
    widened) it gave 5.29 and 6.03 sigma at ss, 5.83 and 6.59 at sf, 7.87 and 8.81 at fs,
    and at least 7.99 at ff and 9.85 at tt, where the failing offset lay beyond the sweep.
-   The sweep now reaches 0.85 VDD below the gate. ss and sf miss the 7-sigma row, which
-   stands in ``signoff/pending``. No design change was tried yet. A hand estimate from the
+   The sweep now reaches 0.85 VDD below the gate, and the CI run of be12cb1 gave 5.29 and
+   6.03 sigma at ss, 5.83 and 6.59 at sf, 7.87 and 8.81 at fs, 10.08 and 10.98 at tt and
+   11.03 and 12.49 at ff. ss and sf miss the 7-sigma row, which stands in
+   ``signoff/pending``. No design change was tried yet. A hand estimate from the
    same parameters shows that a strobe moved later gains little, because at ss the stack's current e-folds in about
    45 mV of offset: 7 sigma needs the column to meet the strobe with about 8.5% of its
    current, a strobe near 20 ns. A read stack of twice the area (RA and RD at 0.4 um)
