@@ -500,9 +500,12 @@ def sampled_figures(run, own, sweep, vdd, temp, record):
     record["ber"] = []
     print("model: bit-error rate against supply (model figure)", file=sys.stderr)
     for supply in BER_VDD:
-        point = own if math.isclose(supply, vdd) else parameters(run, supply, temp)
-        _, _, margin, _ = point_margin(run, point, supply, temp)
-        ratio = margin["margin_sigma"]
+        # The corner's own point was measured above, so only the other supplies run again.
+        if math.isclose(supply, vdd):
+            point, ratio = own, margin["margin_sigma"]
+        else:
+            point = parameters(run, supply, temp)
+            ratio = point_margin(run, point, supply, temp)[2]["margin_sigma"]
         print(f"  ber {supply:.2f} V: code {point['code']}, access {point['access'] * 1e9:.3f} ns, "
               f"margin {point['margin'] * 1e9:.3f} ns, {ratio:.2f} sigma, "
               f"BER 1e{log10_bit_error_rate(ratio):.1f}", file=sys.stderr)

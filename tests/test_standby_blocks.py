@@ -3,6 +3,8 @@
 import re
 from pathlib import Path
 
+import pytest
+
 from bigstrobe.replica_read import logical_lines
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -96,11 +98,19 @@ def test_every_block_has_a_supply():
     assert len([port for port in ports if port.startswith("VDD_")]) == 7
 
 
-def test_swapped_net_is_found():
-    print("checking that a swapped net is found")
-    copy = read("benches/standby_blocks.sp").replace(
-        "XSENSE3 RBL3 PCH_B", "XSENSE3 RBL4 PCH_B")
-    assert any("XSENSE3" in item for item in differences(read("cells/bigstrobe.sp"), copy))
+@pytest.mark.parametrize("case, old, new, found", [
+    ("a swapped net", "XSENSE3 RBL3 PCH_B", "XSENSE3 RBL4 PCH_B", "XSENSE3"),
+    ("a block on another block's supply", "XFOOT5 FOOT_EN FOOT5 VDD_FOOT",
+     "XFOOT5 FOOT_EN FOOT5 VDD_SENSE", "feet"),
+    ("a block left on the macro's VDD",
+     "XDELAY RWL_REP CODE0 CODE1 CODE2 CODE3 BIAS_EN PCH_B STROBE VDD_DELAY",
+     "XDELAY RWL_REP CODE0 CODE1 CODE2 CODE3 BIAS_EN PCH_B STROBE VDD", "XDELAY"),
+])
+def test_changed_copy_is_found(case, old, new, found):
+    print(f"checking that {case} is found")
+    copy = read("benches/standby_blocks.sp").replace(old, new)
+    assert copy != read("benches/standby_blocks.sp")
+    assert any(found in item for item in differences(read("cells/bigstrobe.sp"), copy))
 
 
 def test_missing_instance_is_found():
@@ -108,21 +118,6 @@ def test_missing_instance_is_found():
     copy = "\n".join(line for line in read("benches/standby_blocks.sp").splitlines()
                      if not line.startswith("XWRITE7 "))
     assert any("XWRITE7" in item for item in differences(read("cells/bigstrobe.sp"), copy))
-
-
-def test_shared_supply_is_found():
-    print("checking that a block on another block's supply is found")
-    copy = read("benches/standby_blocks.sp").replace(
-        "XFOOT5 FOOT_EN FOOT5 VDD_FOOT", "XFOOT5 FOOT_EN FOOT5 VDD_SENSE")
-    assert any("feet" in item for item in differences(read("cells/bigstrobe.sp"), copy))
-
-
-def test_macro_supply_left_in_copy_is_found():
-    print("checking that a block left on the macro's VDD is found")
-    copy = read("benches/standby_blocks.sp").replace(
-        "XDELAY RWL_REP CODE0 CODE1 CODE2 CODE3 BIAS_EN PCH_B STROBE VDD_DELAY",
-        "XDELAY RWL_REP CODE0 CODE1 CODE2 CODE3 BIAS_EN PCH_B STROBE VDD")
-    assert any("XDELAY" in item for item in differences(read("cells/bigstrobe.sp"), copy))
 
 
 def test_garbled_copy_fails():
