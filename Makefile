@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: setup all tables array stimulus ctrl driver logic flow generated-check test rules macro fast layout crossings standin-clamp corners-standin datasheet clean
+.PHONY: setup all tables array stimulus ctrl driver logic flow generated-check test rules macro fast standby-split layout crossings standin-clamp corners-standin datasheet clean
 
 all: tables array stimulus ctrl driver layout
 
@@ -77,6 +77,10 @@ macro: setup all
 # the same pattern at 100 MHz on the macro deck, outside CI
 fast: setup all
 	signoff sim signoff/bigstrobe.toml macro -D macro_deck=fast --corner tt --at vdd=1.2 --at temp=27 --out $(BUILD)/fast
+
+# the macro core's standby current by block, at the leakage row's point, outside CI
+standby-split: all
+	signoff sim signoff/bigstrobe.toml standby_split --corner ff --at vdd=1.32 --at temp=85 --out $(BUILD)/standby_split
 
 # each block's shortest bench at the crossings, outside CI
 crossings: all

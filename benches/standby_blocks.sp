@@ -1,5 +1,5 @@
 * bigstrobe core, one supply a block
-* Keep the instances and nets equal to cells/bigstrobe.sp, because the leakage bench
+* Keep the instances and nets equal to cells/bigstrobe.sp, because the standby split bench
 * compares this copy's sum with the macro's own figure (tests/test_standby_blocks.py).
 .subckt bigstrobe_blocks CLK RE_Q WE_Q CAL_Q AQ0 AQ1 AQ2 AQ3
 + DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15

@@ -235,7 +235,7 @@ def main(argv=None):
         # farthest row and column stores 1, the rest of its column 0
         sys.stdout.write("\n".join(array_state({(WORDS - 1, BITS - 1)})) + "\n")
     elif args.which == "standby":
-        # the read state again, in the leakage bench's macro copy with one supply a block
+        # the read state again, in the standby split bench's copy with one supply a block
         sys.stdout.write("\n".join(array_state({(WORDS - 1, BITS - 1)}, "xblocks")) + "\n")
     elif args.which == "macro":
         sys.stdout.write(macro_start(macro_schedule()))

@@ -1,6 +1,7 @@
-"""Tests of the leakage bench's core copy with one supply a block."""
+"""Tests of the standby split bench's core copy with one supply a block."""
 
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -127,3 +128,51 @@ def test_garbled_copy_fails():
     except ValueError:
         return
     raise AssertionError("a copy without bigstrobe_blocks passed")
+
+
+def top_instances(text):
+    """Cell of every instance outside the deck's subcircuits."""
+    found = []
+    inside = False
+    for line in logical_lines(text):
+        keyword = line.split()[0].lower()
+        if keyword == ".subckt":
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif not inside and keyword.startswith("x"):
+            found.append(line.split()[-1].lower())
+    return found
+
+
+def included(text):
+    """Every file that a deck includes, relative to the project's root."""
+    return re.findall(r"(?im)^\.include\s+\$ROOT/(\S+)", text)
+
+
+def test_split_deck_holds_both_copies():
+    print("checking that benches/standby_split.sp holds the core and its copy")
+    deck = read("benches/standby_split.sp")
+    assert {"bigstrobe", "bigstrobe_blocks"} <= set(top_instances(deck))
+    assert {"benches/standby_blocks.sp", "tests/cases/read_state.sp",
+            "tests/cases/standby_state.sp"} <= set(included(deck))
+
+
+def test_leakage_deck_has_no_copy():
+    print("checking that benches/leakage.sp keeps the core without its copy")
+    deck = read("benches/leakage.sp")
+    assert "bigstrobe" in top_instances(deck)
+    assert "bigstrobe_blocks" not in top_instances(deck)
+    assert "benches/standby_blocks.sp" not in included(deck)
+    assert "tests/cases/standby_state.sp" not in included(deck)
+
+
+def test_split_bench_gates_no_row():
+    print("checking that the standby_split bench runs its deck and no row names it")
+    config = tomllib.loads(read("signoff/bigstrobe.toml"))
+    limits = tomllib.loads(read("signoff/bigstrobe.limits.toml"))
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    assert benches["standby_split"]["deck"] == "benches/standby_split.sp"
+    figures = [row["figure"] for row in config["spec"] + limits["spec"]]
+    assert figures
+    assert not [figure for figure in figures if figure.startswith("standby_split.")]
