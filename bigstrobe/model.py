@@ -75,9 +75,25 @@ def calibrated_code(t_fixed, t_tap, t_replica):
     return replica_read.calibrated_code(strobes, 0.0, t_replica)
 
 
-def strobe_margin(t_fixed, code, t_tap, access):
-    """Strobe time less the worst column's access, a whole window late if it never crosses."""
-    return strobe_time(t_fixed, code, t_tap) - min(access, WINDOW)
+def read_deadline(strobe, code):
+    """Latest SO edge a data flop takes: a setup time before STROBE_RD, which follows STROBE."""
+    return (strobe_time(strobe["t_fixed"], code, strobe["t_tap"]) + strobe["t_read_strobe"]
+            - strobe["t_setup"])
+
+
+def strobe_code(strobe, t_replica):
+    """The calibrated code from the replica's crossing alone.
+
+    The setup block's linear bitline ramp is slower through the trip than the replica's
+    own bitline, and with its setup on the replica's flop the codes at ss and sf came out
+    one above the transistor calibration's, so the replica's flop is given none.
+    """
+    return calibrated_code(strobe["t_fixed"], strobe["t_tap"], t_replica)
+
+
+def strobe_margin(strobe, code, access):
+    """Read deadline less the worst column's access, a whole window late if it never crosses."""
+    return read_deadline(strobe, code) - min(access, WINDOW)
 
 
 # spread and bit errors
@@ -104,13 +120,13 @@ COARSE_STEPS = 81
 FINE_STEP = 0.02
 
 
-def required_read_current(column, strobe):
-    """Read current at which the column's sense output rises exactly at the strobe.
+def required_read_current(column, deadline):
+    """Read current at which the column's sense output rises exactly at the deadline.
 
-    From t_wl + C (VDD - Vtrip) / (I - I_keeper - I_leak) + t_inv = strobe. A strobe
+    From t_wl + C (VDD - Vtrip) / (I - I_keeper - I_leak) + t_inv = deadline. A deadline
     that comes before the wordline and sense delays alone needs an infinite current.
     """
-    t_discharge = strobe - column["t_wl"] - column["t_inv"]
+    t_discharge = deadline - column["t_wl"] - column["t_inv"]
     if t_discharge <= 0.0:
         return math.inf
     return (column["c_rbl"] * (column["vdd"] - column["v_trip"]) / t_discharge
@@ -147,31 +163,34 @@ class OffsetMap:
             return float(self.offsets[0])
         return float(np.interp(math.log(ratio), np.log(self.ratios), self.offsets))
 
-    def sigma(self, currents):
-        """Spread of the gate offsets that give the copies' currents, about their median."""
+    def copy_offsets(self, currents, reference):
+        """Gate offsets that give the copies' currents against the nominal stack's."""
         currents = np.asarray(currents, dtype=float)
         if currents.size < 3 or np.any(~np.isfinite(currents)) or np.any(currents <= 0.0):
             raise ValueError("copies' read currents missing or not positive")
-        median = float(np.median(currents))
-        offsets = [self.offset(current / median) for current in currents]
-        return float(np.std(offsets, ddof=1))
+        if not reference > 0.0:
+            raise ValueError(f"nominal read current not positive: {reference}")
+        return np.array([self.offset(current / reference) for current in currents])
+
+    def sigma(self, currents, reference):
+        """Spread of the copies' gate offsets."""
+        return float(np.std(self.copy_offsets(currents, reference), ddof=1))
 
 
 def with_read_ratio(column, ratio):
     return dict(column, i_read=column["i_read"] * ratio)
 
 
-def failing_offset(column, strobe, offsets, trip_shift=0.0):
-    """Gate offset of the column's read stack at which it just meets the strobe."""
+def failing_offset(column, deadline, offsets, trip_shift=0.0):
+    """Gate offset of the column's read stack at which it just meets the deadline."""
     shifted = dict(column, v_trip=column["v_trip"] + trip_shift)
-    required = required_read_current(shifted, strobe)
+    required = required_read_current(shifted, deadline)
     if math.isinf(required):
         return math.inf
     return offsets.offset(required / column["i_read"])
 
 
-def current_margin(column, replica, t_fixed, t_tap, offsets, sigma_offset, sigma_trip,
-                   replica_stacks=4):
+def current_margin(column, replica, strobe, offsets, sigma_offset, sigma_trip, replica_stacks=4):
     """Distance in sigma to the nearest mismatch that makes the column miss its strobe.
 
     Three spreads are searched together: the column's read-stack offset (sigma_offset),
@@ -187,8 +206,8 @@ def current_margin(column, replica, t_fixed, t_tap, offsets, sigma_offset, sigma
 
     def distance(x_trip, x_replica):
         t_replica = access_time(with_read_ratio(replica, offsets.ratio(x_replica * sigma_replica)))
-        code, _ = calibrated_code(t_fixed, t_tap, t_replica)
-        x_column = failing_offset(column, strobe_time(t_fixed, code, t_tap), offsets,
+        code, _ = strobe_code(strobe, t_replica)
+        x_column = failing_offset(column, read_deadline(strobe, code), offsets,
                                   x_trip * sigma_trip) / sigma_offset
         return math.sqrt(min(x_column, 0.0) ** 2 + x_trip ** 2 + x_replica ** 2), x_column
 
@@ -207,9 +226,33 @@ def current_margin(column, replica, t_fixed, t_tap, offsets, sigma_offset, sigma
     return {"margin_sigma": sigma, "x_trip": x_trip, "x_replica": x_replica, "x_column": x_column}
 
 
+def copies_uncertainty(result, read_copies, trip_copies):
+    """Standard error of a margin in sigma that comes from the copies' sample sigmas.
+
+    A sample sigma of n copies errs by 1 / sqrt(2 (n - 1)) of itself. At the least point
+    the margin moves by x_i^2 / margin per unit of relative error in spread i, and the
+    read stack and the replica share the read-copies' sigma.
+    """
+    if read_copies < 2 or trip_copies < 2:
+        raise ValueError(f"too few copies: {read_copies}, {trip_copies}")
+    margin = result["margin_sigma"]
+    if margin <= 0.0:
+        return 0.0
+    read = (min(result["x_column"], 0.0) ** 2 + result["x_replica"] ** 2) / margin
+    trip = result["x_trip"] ** 2 / margin
+    return math.sqrt(read ** 2 / (2 * (read_copies - 1)) + trip ** 2 / (2 * (trip_copies - 1)))
+
+
 def margin_sigma(margin, sigma):
     if sigma <= 0.0 or not math.isfinite(sigma):
         raise ValueError(f"no spread to divide by: {sigma}")
+    return margin / sigma
+
+
+def linear_margin_sigma(margin, sigma):
+    """The linearised figure, or None where the spread is not finite."""
+    if not (math.isfinite(sigma) and sigma > 0.0):
+        return None
     return margin / sigma
 
 
@@ -228,15 +271,14 @@ def log10_bit_error_rate(ratio):
 def drift_table(points):
     """Margin of the code found at each point when applied at each other point.
 
-    points maps a name to its t_fixed, t_tap, t_replica and worst access.
+    points maps a name to its strobe figures, t_replica and worst access.
     """
     table = {}
     for found_at, found in points.items():
-        code, _ = calibrated_code(found["t_fixed"], found["t_tap"], found["t_replica"])
+        code, _ = strobe_code(found, found["t_replica"])
         for used_at, used in points.items():
             if used_at != found_at:
-                table[(found_at, used_at)] = (code, strobe_margin(used["t_fixed"], code, used["t_tap"],
-                                                                   used["access"]))
+                table[(found_at, used_at)] = (code, strobe_margin(used, code, used["access"]))
     return table
 
 
@@ -277,13 +319,22 @@ def parameters(run, vdd, temp):
     accesses = [access_time(c) for c in columns]
     worst, access = worst_column(accesses)
     t_replica = access_time(replica_column)
-    code, failed = calibrated_code(strobe["t_fixed"], strobe["t_tap"], t_replica)
+
+    # Take the data flop's setup with SO driven from a bitline at the replica's slope,
+    # about a third of a column's and near that of a column that only just meets the strobe.
+    if net_slope(replica_column) <= 0.0:
+        raise ValueError(f"the replica bitline never reaches the trip at {vdd} V, {temp} C")
+    t_setup, t_strobe_q = run.setup(vdd, temp, sense["v_trip"], net_slope(replica_column),
+                                    replica_column["t_inv"])
+    strobe = dict(strobe, t_setup=t_setup)
+    code, failed = strobe_code(strobe, t_replica)
     return {
         "vdd": vdd, "temp": temp, "columns": columns, "accesses": accesses, "worst": worst,
         "access": access, "replica": replica_column, "t_replica": t_replica,
         "t_replica_circuit": strobe["t_replica_circuit"], "t_fixed": strobe["t_fixed"],
-        "t_tap": strobe["t_tap"], "code": code, "cal_fail": failed,
-        "margin": strobe_margin(strobe["t_fixed"], code, strobe["t_tap"], access),
+        "t_tap": strobe["t_tap"], "t_read_strobe": strobe["t_read_strobe"],
+        "t_setup": strobe["t_setup"], "t_strobe_q": t_strobe_q, "code": code, "cal_fail": failed,
+        "margin": strobe_margin(strobe, code, access),
     }
 
 
@@ -311,6 +362,8 @@ def report_point(name, point, out=sys.stderr):
           f"t_inv {replica['t_inv'] * 1e12:.0f} ps, model {point['t_replica'] * 1e9:.3f} ns, "
           f"circuit {point['t_replica_circuit'] * 1e9:.3f} ns", file=out)
     print(f"  strobe: t_fixed {point['t_fixed'] * 1e9:.3f} ns, t_tap {point['t_tap'] * 1e9:.4f} ns, "
+          f"STROBE to STROBE_RD {point['t_read_strobe'] * 1e12:.0f} ps, "
+          f"flop setup {point['t_setup'] * 1e12:.0f} ps, strobe to Q {point['t_strobe_q'] * 1e12:.0f} ps, "
           f"code {point['code']}{' (fail)' if point['cal_fail'] else ''}, worst column "
           f"{model_blocks.COLUMNS[point['worst']]}, access {point['access'] * 1e9:.3f} ns, "
           f"margin {point['margin'] * 1e9:.3f} ns", file=out)
@@ -319,7 +372,7 @@ def report_point(name, point, out=sys.stderr):
 def summary(point):
     """The figures of one point, for the run's record."""
     keys = ("vdd", "temp", "access", "code", "cal_fail", "margin", "t_fixed", "t_tap", "t_replica",
-            "t_replica_circuit")
+            "t_replica_circuit", "t_read_strobe", "t_setup", "t_strobe_q")
     record = {key: point[key] for key in keys}
     record["cal_fail"] = bool(record["cal_fail"])
     record["columns"] = point["columns"]
@@ -350,9 +403,18 @@ def main(argv=None):
         if replica_wire <= 0.0:
             raise ValueError("no capacitance on RBL15 of array16x16: the array is not extracted")
         sampled = "_mismatch" in header_text
-        run = model_blocks.BlockRun(folder, header, netlist, netlist_text, replica_wire)
+        drawn = model_blocks.BlockRun(folder, header, netlist, netlist_text, replica_wire)
 
-        print(f"model: {corner} at {vdd} V, {temp} C, {'one mismatch sample' if sampled else 'no mismatch'}",
+        # A sampled run takes its point from the nominal design and only its spreads from
+        # the copies, so that each spread is counted once.
+        run = drawn
+        if sampled:
+            nominal = folder / "nominal_header.spice"
+            nominal.write_text(model_blocks.nominal_header(header_text))
+            run = model_blocks.BlockRun(folder, nominal, netlist, netlist_text, replica_wire)
+
+        print(f"model: {corner} at {vdd} V, {temp} C, "
+              f"{'nominal point, spreads from one mismatch sample' if sampled else 'no mismatch'}",
               file=sys.stderr)
         own = parameters(run, vdd, temp)
         report_point("corner point", own)
@@ -364,6 +426,9 @@ def main(argv=None):
             "margin_taps": own["margin"] / own["t_tap"],
             "model_replica_ns": own["t_replica"] * 1e9,
             "tap_ns": own["t_tap"] * 1e9,
+            "read_strobe_ps": own["t_read_strobe"] * 1e12,
+            "setup_ps": own["t_setup"] * 1e12,
+            "strobe_to_q_ps": own["t_strobe_q"] * 1e12,
         }
         if math.isfinite(own["t_replica_circuit"]):
             figures["circuit_replica_ns"] = own["t_replica_circuit"] * 1e9
@@ -371,7 +436,7 @@ def main(argv=None):
                   "points": [summary(own)]}
         if sampled and not args.point:
             sweep = args.sweep and corner in BER_CORNERS and os.environ.get("SIGNOFF_SEED") == BER_SEED
-            figures.update(sampled_figures(run, own, sweep, vdd, temp, record))
+            figures.update(sampled_figures(run, drawn, own, sweep, vdd, temp, record))
         elif not args.point:
             figures.update(corner_figures(run, own, vdd, temp, record))
 
@@ -380,8 +445,15 @@ def main(argv=None):
     except (OSError, ValueError, RuntimeError) as error:
         sys.exit(f"model: {error}")
 
+    report_figures(figures)
+
+
+def report_figures(figures):
+    """Print each figure, and say why one that could not be computed is missing."""
     for name, value in figures.items():
-        if math.isfinite(value):
+        if value is None:
+            print(f"model: no {name}, its spread is not finite", file=sys.stderr)
+        elif math.isfinite(value):
             print(f"{name} = {value:.6g}")
         else:
             print(f"model: no {name}, the bitline never reaches the trip", file=sys.stderr)
@@ -428,71 +500,108 @@ def least_margin(results):
     return min(results, key=lambda result: result["margin_sigma"])
 
 
+def failing_ratio(offsets, result, sigma_offset):
+    """Share of its read current that the column keeps at its point of failure."""
+    if not math.isfinite(result["x_column"]):
+        return math.inf
+    return offsets.ratio(result["x_column"] * sigma_offset)
+
+
 def failing_slope(column, offsets, result, sigma_offset):
     """Bitline slope of the column at its point of failure, or zero where it has none."""
-    if not math.isfinite(result["x_column"]):
+    ratio = failing_ratio(offsets, result, sigma_offset)
+    if not math.isfinite(ratio):
         return 0.0
-    ratio = offsets.ratio(result["x_column"] * sigma_offset)
     return net_slope(with_read_ratio(column, ratio))
+
+
+# The failing slope is settled when the failing read current moves by less than this.
+SETTLED_SHARE = 0.01
+SLOPE_PASSES = 8
 
 
 def shortfall_margin(run, point, offsets, sigma_offset, sigma_trip):
     """Margin in sigma of the measured columns, each with the sense delay of its failing slope.
 
     A column that only just meets the strobe falls slowly through the trip, and the
-    sense inverter is then slower than at the nominal slope, so the search is made
-    again with the delay that the failing slope gives.
+    sense inverter is then slower than at the nominal slope. The search is repeated with
+    the delay of each new failing slope until the failing read current settles.
     """
-    args = (point["replica"], point["t_fixed"], point["t_tap"], offsets, sigma_offset, sigma_trip)
-    first = [current_margin(column, *args) for column in point["columns"]]
-    slopes = [failing_slope(column, offsets, result, sigma_offset)
-              for column, result in zip(point["columns"], first)]
-    falling = [k for k, slope in enumerate(slopes) if slope > 0.0]
-    results = list(first)
-    if falling:
-        edges = run.sense_edges(point["vdd"], point["temp"], point["columns"][0]["v_trip"],
-                                [slopes[k] for k in falling], purpose="failing_edges")
+    strobe = {key: point[key] for key in ("t_fixed", "t_tap", "t_read_strobe", "t_setup")}
+    args = (point["replica"], strobe, offsets, sigma_offset, sigma_trip)
+    columns = [dict(column) for column in point["columns"]]
+    results = [current_margin(column, *args) for column in columns]
+    passes = 1
+    while True:
+        slopes = [failing_slope(column, offsets, result, sigma_offset)
+                  for column, result in zip(columns, results)]
+        falling = [k for k, slope in enumerate(slopes) if slope > 0.0]
+        if not falling:
+            break
+        if passes == SLOPE_PASSES:
+            raise RuntimeError(f"the failing slope did not settle in {SLOPE_PASSES} passes")
+        passes += 1
+        edges = run.sense_edges(point["vdd"], point["temp"], columns[0]["v_trip"],
+                                [slopes[k] for k in falling], purpose=f"failing_edges{passes}")
+        moved = 0.0
         for k, t_inv in zip(falling, edges):
-            column = dict(point["columns"][k], t_inv=t_inv)
-            results[k] = dict(current_margin(column, *args), t_inv=t_inv)
+            before = failing_ratio(offsets, results[k], sigma_offset)
+            columns[k] = dict(columns[k], t_inv=t_inv)
+            results[k] = dict(current_margin(columns[k], *args), t_inv=t_inv)
+            moved = max(moved, abs(failing_ratio(offsets, results[k], sigma_offset) / before - 1.0))
+        if moved < SETTLED_SHARE:
+            break
     for k, result in enumerate(results):
         result["column"] = model_blocks.COLUMNS[k]
-        result["read_ratio"] = (offsets.ratio(result["x_column"] * sigma_offset)
-                                if math.isfinite(result["x_column"]) else math.inf)
+        result["read_ratio"] = failing_ratio(offsets, result, sigma_offset)
         result["held"] = result["x_column"] * sigma_offset <= offsets.offsets[0] + 1e-9
+        result["passes"] = passes
     return least_margin(results)
 
 
-def point_margin(run, point, vdd, temp):
-    """Spread of this sample's copies and the point's margin in sigma, both ways."""
+def point_margin(run, drawn, point, vdd, temp):
+    """Spread of the sample's copies and the nominal point's margin in sigma, both ways."""
     worst = point["columns"][point["worst"]]
-    spread = run.spread(vdd, temp, worst)
-    offsets = OffsetMap(*run.offset_sweep(vdd, temp, spread["v_rbl"]))
-    sigma_offset = offsets.sigma(spread["currents"])
+    spread = drawn.spread(vdd, temp, worst)
+    offsets, ratios, reference = run.offset_sweep(vdd, temp, spread["v_rbl"])
+    offsets = OffsetMap(offsets, ratios)
+    copy_offsets = offsets.copy_offsets(spread["currents"], reference)
+    sigma_offset = float(np.std(copy_offsets, ddof=1))
     margin = shortfall_margin(run, point, offsets, sigma_offset, spread["sigma_trip"])
+    margin["uncertainty"] = copies_uncertainty(margin, spread["read_copies"], spread["trip_copies"])
+    margin["median_offset"] = float(np.median(copy_offsets))
     linear = access_sigma(worst, spread["sigma_read"], spread["sigma_trip"])
     return spread, sigma_offset, margin, linear
 
 
-def sampled_figures(run, own, sweep, vdd, temp, record):
-    """Margin in sigma from copies inside this sample, and the bit-error rate against supply."""
-    spread, sigma_offset, margin, linear = point_margin(run, own, vdd, temp)
-    print(f"model: margin {margin['margin_sigma']:.2f} sigma at column {margin['column']}, "
-          f"read stack at {margin['x_column']:.2f} sigma ({margin['read_ratio'] * 100:.1f}% of its "
-          f"current), trip at {margin['x_trip']:.2f} sigma, replica at {margin['x_replica']:.2f} sigma"
+def sampled_figures(run, drawn, own, sweep, vdd, temp, record):
+    """Margin in sigma of the nominal point with spreads from this sample's copies, and the
+    bit-error rate against supply."""
+    spread, sigma_offset, margin, linear = point_margin(run, drawn, own, vdd, temp)
+    print(f"model: margin {margin['margin_sigma']:.2f} +- {margin['uncertainty']:.2f} sigma "
+          f"(from {spread['read_copies']} read and {spread['trip_copies']} sense copies) at column "
+          f"{margin['column']}, read stack at {margin['x_column']:.2f} sigma ({margin['read_ratio'] * 100:.1f}% "
+          f"of its current), trip at {margin['x_trip']:.2f} sigma, replica at {margin['x_replica']:.2f} "
+          f"sigma, failing slope settled in {margin['passes']} passes"
           + (", held at the end of the offset sweep, so understated" if margin["held"] else ""),
           file=sys.stderr)
+    print(f"model: the copies' median gate offset is {margin['median_offset'] * 1e3:.2f} mV from the "
+          f"nominal stack's", file=sys.stderr)
+    linear_figure = linear_margin_sigma(own["margin"], linear)
     figures = {
         "sigma_read_pct": spread["sigma_read"] * 100.0,
         "sigma_trip_mv": spread["sigma_trip"] * 1e3,
         "sigma_offset_mv": sigma_offset * 1e3,
         "failing_read_pct": margin["read_ratio"] * 100.0,
         "margin_sigma": margin["margin_sigma"],
+        "margin_sigma_uncertainty": margin["uncertainty"],
+        "slope_passes": margin["passes"],
         "access_sigma_ps": linear * 1e12,
-        "linear_margin_sigma": margin_sigma(own["margin"], linear),
+        "linear_margin_sigma": linear_figure,
     }
     record["spread"] = {"sigma_read": spread["sigma_read"], "sigma_trip": spread["sigma_trip"],
                         "sigma_offset": sigma_offset, "access_sigma": linear,
+                        "read_copies": spread["read_copies"], "trip_copies": spread["trip_copies"],
                         "margin": dict(margin)}
     if not sweep:
         return figures
@@ -505,7 +614,7 @@ def sampled_figures(run, own, sweep, vdd, temp, record):
             point, ratio = own, margin["margin_sigma"]
         else:
             point = parameters(run, supply, temp)
-            ratio = point_margin(run, point, supply, temp)[2]["margin_sigma"]
+            ratio = point_margin(run, drawn, point, supply, temp)[2]["margin_sigma"]
         print(f"  ber {supply:.2f} V: code {point['code']}, access {point['access'] * 1e9:.3f} ns, "
               f"margin {point['margin'] * 1e9:.3f} ns, {ratio:.2f} sigma, "
               f"BER 1e{log10_bit_error_rate(ratio):.1f}", file=sys.stderr)

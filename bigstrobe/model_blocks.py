@@ -15,14 +15,20 @@ READ_ROW = 15
 
 # bitline voltages between the trip and VDD, as midpoints of equal steps
 STEPS = 6
-COPIES = 64
 SETTLED = 0.1e-9
 
-# read stacks in parallel in the offset sweep, its range on the driver's gate (the low end
-# as a share of VDD) and its step
-SWEEP_STACKS = 8
+# Copies of the spread block. The sample sigma of n copies is uncertain by about
+# 1 / sqrt(2 (n - 1)) of itself, so 288 read stacks hold a margin of 7 sigma to 0.29 sigma.
+READ_COPIES = 288
+TRIP_COPIES = 128
+
+# offset sweep range on the driver's gate (the low end as a share of VDD) and its step
 OFFSET_RANGE = (-0.85, 0.15)
 OFFSET_STEP = 0.0025
+
+# data flops of the setup block, and the first pass's span of SO leads over the strobe
+SETUP_COPIES = 16
+SETUP_LEADS = (-0.3e-9, 1.2e-9)
 
 # start of the charge ramp and end of its hold at the trip, after the write bitlines charge
 RAMP = (2e-9, 4.5e-9)
@@ -63,6 +69,58 @@ def read_wrdata(path, columns):
         raise ValueError(f"{path}: {values.size} numbers do not make rows of {width}")
     table = values.reshape(-1, width)
     return table[:, 0], [table[:, 2 * k + 1] for k in range(columns)]
+
+
+def offset_ratios(path, vdd):
+    """Gate offsets and stack currents over the current at zero offset, from the sweep's record.
+
+    The record holds the driver's gate voltage and the current that the stack sinks into
+    its foot source.
+    """
+    gate, (current,) = read_wrdata(path, 1)
+    offsets = np.asarray(gate) - vdd
+    if not offsets[0] < 0.0 < offsets[-1]:
+        raise ValueError(f"{path}: the sweep does not pass through zero offset")
+    at_zero = float(np.interp(0.0, offsets, current))
+    if at_zero <= 0.0:
+        raise ValueError(f"{path}: no read current at zero offset")
+    return offsets, current / at_zero, at_zero
+
+
+def nominal_header(text):
+    """A sampled run's header with each mismatch library section replaced by its nominal one."""
+    lines = []
+    changed = 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[2].lower().endswith("_mismatch"):
+            words[2] = words[2][:-len("_mismatch")]
+            line = " ".join(words)
+            changed += 1
+        lines.append(line)
+    if not changed:
+        raise ValueError("the header holds no mismatch library section")
+    return "\n".join(lines) + "\n"
+
+
+def setup_time(leads, clock_to_q):
+    """Least SO lead over the strobe from which every flop captures its 1.
+
+    leads are SO's 50% point before the strobe's, clock_to_q the strobe to Q delay of each
+    copy, infinite where Q never rises inside the run. Returns the setup time and the
+    longest lead that failed, or None where none failed.
+    """
+    leads = np.asarray(leads, dtype=float)
+    clock_to_q = np.asarray(clock_to_q, dtype=float)
+    if leads.size < 2 or leads.size != clock_to_q.size or np.any(~np.isfinite(leads)):
+        raise ValueError("setup leads missing or ragged")
+    if not math.isfinite(clock_to_q[np.argmax(leads)]):
+        raise ValueError("the flop with the longest lead never captured")
+    late = ~np.isfinite(clock_to_q)
+    if not np.any(late):
+        return float(np.min(leads)), None
+    failed = float(np.max(leads[late]))
+    return float(np.min(leads[leads > failed])), failed
 
 
 def cell_node(netlist_text, row, column, node):
@@ -339,21 +397,26 @@ xreplica RWL_REP VDD 0 REPQ RBLR VDD 0 replica_column"""
         body = f"""vdd VDD 0 pwl(0 0 1n {vdd})
 vclk CLK_SRC 0 pwl(0 0 1n {vdd} {fall * 1e9:g}n {vdd} {fall * 1e9 + 0.2:g}n 0)
 rclk CLK_SRC CLK 500
-{decoder("0", "VDD", "STROBE")}
+{decoder("VDD", "VDD", "STROBE")}
 xreplica RWL_REP PCH_B STROBE REPQ RBLR VDD 0 replica_column
 xdelay RWL_REP VDD VDD VDD VDD BIAS_EN PCH_B STROBE VDD 0 delay_line"""
+        # RE and CAL are both high, so the decoder runs a calibration access and still
+        # fires STROBE_RD into the sixteen data flops that load it in a read.
+        body += "".join(f"\nxload{k} VDD PCH_B STROBE_RD SOL{k} QL{k} VDD 0 rbl_sense" for k in range(16))
         half = vdd / 2
         control = [f"tran 1n {fall + 60e-9:.4e} uic",
                    f"meas tran t_launch when v(RWL_REP)={half:.6f} td={fall:.4e} rise=1",
                    f"meas tran t_strobe when v(STROBE)={half:.6f} td={fall:.4e} rise=1",
+                   f"meas tran t_strobe_rd when v(STROBE_RD)={half:.6f} td={fall:.4e} rise=1",
+                   "print t_launch t_strobe t_strobe_rd",
                    f"meas tran t_replica when v(xreplica.rep_so)={half:.6f} td={fall:.4e} rise=1",
-                   "print t_launch t_strobe t_replica"]
+                   "print t_replica"]
         control += [f"meas tran t_tap{k} when v(xdelay.t{k})={half:.6f} td={fall:.4e} rise=1\nprint t_tap{k}"
                     for k in range(TAPS)]
         taps = [f"t_tap{k}" for k in range(TAPS)]
         values = self.simulate(name, self.deck("strobe", vdd, temp, body, "\n".join(control),
                                                ["cells/replica_column.sp", "cells/wire_loads.sp"]),
-                               ["t_launch", "t_strobe"] + taps)
+                               ["t_launch", "t_strobe", "t_strobe_rd"] + taps)
         times = [values[key] - values["t_launch"] for key in taps]
 
         # The selected tap passes the same tree, latch and driver at every code.
@@ -362,7 +425,60 @@ xdelay RWL_REP VDD VDD VDD VDD BIAS_EN PCH_B STROBE VDD 0 delay_line"""
         # crosses in the window is reported as such.
         replica = values.get("t_replica", math.inf) - values["t_launch"]
         return {"t_fixed": times[0] + after_tap, "t_tap": (times[-1] - times[0]) / (TAPS - 1),
+                "t_read_strobe": values["t_strobe_rd"] - values["t_strobe"],
                 "t_replica_circuit": replica}
+
+    # setup of the data flop, from SO's 50% point to the strobe's
+
+    def setup(self, vdd, temp, v_trip, slope, t_inv):
+        """Setup time of rbl_sense's flop with SO driven by a bitline at the given slope, and
+        the strobe to Q delay of the first pass's copy with the longest lead.
+
+        A flop that takes its 1 at all inside the run counts, however late, because Q is
+        read a cycle later. A first pass spreads the copies' SO leads over SETUP_LEADS and a second pass over
+        the step between the longest late lead and the next, so the result's resolution
+        is a fifteenth of that step.
+        """
+        if slope <= 0.0:
+            raise ValueError(f"setup: bitline slope {slope} never falls")
+        leads = np.linspace(*SETUP_LEADS, SETUP_COPIES)
+        (time, failed), strobe_to_q = self.setup_pass("setup_coarse", vdd, temp, v_trip, slope, t_inv,
+                                                      leads)
+        if failed is None:
+            raise RuntimeError(f"setup: every flop captured down to a lead of {leads[0] * 1e12:.0f} ps")
+        leads = np.linspace(failed, time, SETUP_COPIES)
+        (time, _), _ = self.setup_pass("setup_fine", vdd, temp, v_trip, slope, t_inv, leads)
+        return time, strobe_to_q
+
+    def setup_pass(self, purpose, vdd, temp, v_trip, slope, t_inv, leads):
+        name = f"{purpose}_{self.tag(vdd, temp)}"
+        fall = (vdd - v_trip) / slope
+        clear = 2e-9
+        edge = 3e-9 + fall + t_inv + max(leads) + 1e-9
+        stop = edge + 3e-9 + 4 * t_inv
+
+        # The strobe clears every flop to 0 with SO low, then rises once more for the test.
+        lines = [f"vdd VDD 0 pwl(0 0 1n {vdd})",
+                 f"vstb STB_SRC 0 pwl(0 0 {clear:.4e} 0 {clear + 0.2e-9:.4e} {vdd} {clear + 1e-9:.4e} {vdd} "
+                 f"{clear + 1.2e-9:.4e} 0 {edge - 0.1e-9:.4e} 0 {edge + 0.1e-9:.4e} {vdd})",
+                 "rstb STB_SRC STB 500"]
+        control = [f"tran {stop / 400:.4e} {stop:.4e} uic",
+                   f"meas tran t_clock when v(STB)={vdd / 2:.6f} td={edge - 1e-9:.4e} rise=1",
+                   "print t_clock"]
+        for k, lead in enumerate(leads):
+            start = edge - lead - t_inv - (vdd - v_trip) / slope
+            lines += [f"vr{k} RBLF{k} 0 pwl(0 0 1n {vdd} {start:.4e} {vdd} {start + vdd / slope:.4e} 0)",
+                      f"xflop{k} RBLF{k} VDD STB SOF{k} QF{k} VDD 0 rbl_sense",
+                      f"cq{k} QF{k} 0 10f"]
+            control += [f"meas tran t_so{k} when v(SOF{k})={vdd / 2:.6f} td={clear + 1.2e-9:.4e} rise=1",
+                        f"print t_so{k}",
+                        f"meas tran t_q{k} when v(QF{k})={vdd / 2:.6f} td={edge - 1e-9:.4e} rise=1",
+                        f"print t_q{k}"]
+        values = self.simulate(name, self.deck("setup", vdd, temp, "\n".join(lines), "\n".join(control)),
+                               ["t_clock"] + [f"t_so{k}" for k in range(len(leads))])
+        measured = [values["t_clock"] - values[f"t_so{k}"] for k in range(len(leads))]
+        delays = [values.get(f"t_q{k}", math.inf) - values["t_clock"] for k in range(len(leads))]
+        return setup_time(measured, delays), delays[int(np.argmax(measured))]
 
     # the read bench's circuit at the corner
 
@@ -402,51 +518,45 @@ xdelay RWL_REP VDD VDD VDD VDD BIAS_EN PCH_B STROBE VDD 0 delay_line"""
         middle = (vdd + column["v_trip"]) / 2
         settled = 20e-9
         lines = [f"vdd VDD 0 pwl(0 0 1n {vdd})"]
-        for k in range(COPIES):
+        for k in range(READ_COPIES):
             lines += [f"xcell{k} VDD VDD VDD 0 RBLC{k} 0 VDD 0 bitcell8t",
-                      f"vr{k} RBLC{k} 0 pwl(0 0 1n {middle:.6f})",
-                      f"xsense{k} TRIP{k} VDD 0 TRIP{k} QS{k} VDD 0 rbl_sense",
+                      f"vr{k} RBLC{k} 0 pwl(0 0 1n {middle:.6f})"]
+        for k in range(TRIP_COPIES):
+            lines += [f"xsense{k} TRIP{k} VDD 0 TRIP{k} QS{k} VDD 0 rbl_sense",
                       f"cq{k} QS{k} 0 10f"]
         control = [f"tran 0.5n {settled * 1e9:g}n uic"]
-        control += [f"meas tran cell{k} find i(vr{k}) at={settled * 1e9:g}n" for k in range(COPIES)]
-        control += [f"meas tran trip{k} find v(TRIP{k}) at={settled * 1e9:g}n" for k in range(COPIES)]
+        control += [f"meas tran cell{k} find i(vr{k}) at={settled * 1e9:g}n" for k in range(READ_COPIES)]
+        control += [f"meas tran trip{k} find v(TRIP{k}) at={settled * 1e9:g}n" for k in range(TRIP_COPIES)]
         values = self.simulate(name, self.deck("spread", vdd, temp, "\n".join(lines), "\n".join(control)),
-                               [f"cell{k}" for k in range(COPIES)] + [f"trip{k}" for k in range(COPIES)])
+                               [f"cell{k}" for k in range(READ_COPIES)] + [f"trip{k}" for k in range(TRIP_COPIES)])
 
         # The source takes in what a cell draws from its bitline.
-        currents = -np.array([values[f"cell{k}"] for k in range(COPIES)])
-        trips = np.array([values[f"trip{k}"] for k in range(COPIES)])
+        currents = -np.array([values[f"cell{k}"] for k in range(READ_COPIES)])
+        trips = np.array([values[f"trip{k}"] for k in range(TRIP_COPIES)])
         if np.any((trips <= 0.0) | (trips >= vdd)):
             raise RuntimeError(f"{name}: a sense copy did not settle between the rails")
         return {"sigma_read": float(np.std(currents, ddof=1) / np.mean(currents)),
-                "sigma_trip": float(np.std(trips, ddof=1)), "copies": COPIES,
-                "currents": currents, "v_rbl": middle}
+                "sigma_trip": float(np.std(trips, ddof=1)), "read_copies": READ_COPIES,
+                "trip_copies": TRIP_COPIES, "currents": currents, "v_rbl": middle}
 
     # read-stack current against an offset on the read driver's gate
 
     def offset_sweep(self, vdd, temp, v_rbl):
         """Current of the cell's read stack with the driver's gate moved off VDD.
 
-        The copies repeat the cell's RA and RD sizes. Several run in parallel, so the
-        sweep's shape is not that of one mismatch draw in a sampled run.
+        One stack with the cell's RA and RD sizes and no mismatch draw (mm_ok=0), so the
+        map is the nominal device's in a sampled run too. Its current at zero offset is
+        the copies' reference.
         """
         name = f"offsets_{self.tag(vdd, temp)}"
-        # The drivers' sources return through a source of their own, so junction leakage
+        # The driver's source returns through a source of its own, so junction leakage
         # to the substrate is not counted as stack current.
-        lines = [f"vdd VDD 0 {vdd}", f"vrbl RBLS 0 {v_rbl:.6f}", f"vg GATE 0 {vdd}", "vfoot FOOTS 0 0"]
-        for k in range(SWEEP_STACKS):
-            lines += [f"xra{k} RBLS VDD rn{k} 0 sg13_lv_nmos w=0.20u l=0.13u",
-                      f"xrd{k} rn{k} GATE FOOTS 0 sg13_lv_nmos w=0.20u l=0.13u"]
+        lines = [f"vdd VDD 0 {vdd}", f"vrbl RBLS 0 {v_rbl:.6f}", f"vg GATE 0 {vdd}", "vfoot FOOTS 0 0",
+                 "xra RBLS VDD rn 0 sg13_lv_nmos w=0.20u l=0.13u mm_ok=0",
+                 "xrd rn GATE FOOTS 0 sg13_lv_nmos w=0.20u l=0.13u mm_ok=0"]
         low, high = OFFSET_RANGE
         control = f"""dc vg {vdd * (1 + low):.4f} {vdd + high:.4f} {OFFSET_STEP}
 wrdata {name}.txt i(vfoot)
 echo sweep_done = 1"""
         self.simulate(name, self.deck("offsets", vdd, temp, "\n".join(lines), control), ["sweep_done"])
-        gate, (current,) = read_wrdata(self.folder / f"{name}.txt", 1)
-
-        current = np.asarray(current) / SWEEP_STACKS
-        offsets = gate - vdd
-        at_zero = float(np.interp(0.0, offsets, current))
-        if at_zero <= 0.0:
-            raise RuntimeError(f"{name}: no read current at zero offset")
-        return offsets, current / at_zero
+        return offset_ratios(self.folder / f"{name}.txt", vdd)

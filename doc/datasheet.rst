@@ -297,13 +297,12 @@ used at another.
 The specification holds the model's access within 15% of the transistors at every
 corner. The project's own rows ask for a margin of at least 7 sigma (a bit-error rate of
 1.3e-12 per read), at least one tap at ss, and a positive drift margin. The margin in
-sigma is the distance to the least mismatch that makes a column's sense output miss the
-calibrated strobe (read-stack gate offset, sense trip and the replica's stack offset
-together). It stands below 7 sigma at ss and sf, which the strobe redesign must mend.
-
-Every read energy and write energy above carries about 1 pJ of the other access's
-bitline recharge, because the bitlines an access discharges are precharged in the first
-half of the next cycle and the power bench alternates reads and writes.
+sigma is the distance from the nominal design to the least mismatch that makes a
+column's sense output miss the data flop's setup before STROBE_RD at the calibrated
+code (read-stack gate offset, sense trip and the replica's stack offset together). Each
+figure carries about 0.2 to 0.5 sigma of uncertainty from the number of copies that give
+its spreads. It stands below 7 sigma at ss and sf, and at 0.9 V, -40 C at tt, ff and
+fs, which the strobe redesign must mend.
 
 Read latency at each corner
 ---------------------------

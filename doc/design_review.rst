@@ -231,7 +231,8 @@ Review of the landed design
        printed in the README and the datasheet.
    * - D4
      - The per-bit standby figure counts the array alone. The whole core draws about
-       1.1 uA at ff, 1.32 V, 85 C, mostly through the off PMOS of each sense inverter.
+       1.1 uA at ff, 1.32 V, 85 C: 267 nA in the sense columns, 217 nA in the decoder and
+       the rest in the array, write drivers, replica column, delay line and feet.
      - medium
      - The leakage bench prints the core's standby current with its split by block, and
        a stretch row aims at half of it.
@@ -286,3 +287,73 @@ Review of the plan for the strobe redesign
        that stop. The 100 MHz run (``make fast``) and the model's supply sweep
        (``make datasheet``) run outside CI.
      - Design failures, "Cost of the sign-off, bench by bench".
+
+Review of the margin model
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A sampled run started the margin from its own draw of the column, the replica, the
+       sense delay and the code, and then searched the column's and the replica's spreads
+       again. The offset map summed eight mismatched stacks, 10% off in current at
+       -200 mV at ss, about 0.2 sigma of offset.
+     - high
+     - Every block of the point runs on the kit's nominal model sections, the offset map
+       is one stack with ``mm_ok=0``, and each copy's current is referred to that stack's.
+     - Model bench at the five corners, margins before and after side by side (Design
+       failures, "Margin from the nominal design").
+   * - M2
+     - The tests around the margin could not catch a factor of 2: the replica's sigma
+       divided by the stack count in place of its root still passed.
+     - high
+     - Known answers worked by hand: the replica's code boundary (9.46 sigma), a trip
+       spread on a linear map (the failure line's distance from the origin), a stub run
+       whose sense delay follows the slope (four passes), a canned offset sweep and
+       garbled ones, the setup's pick in both orders, and the copies' uncertainty.
+     - ``tests/test_model.py``. Dividing by the stack count fails the replica and slope
+       tests, and a doubled trip spread fails the trip test.
+   * - M3
+     - The failing-slope sense delay was taken once, at the first pass's slope.
+     - medium
+     - The sense delay and the search repeat until the failing read current moves by
+       less than 1%, and the passes are printed (``slope_passes``). A search that does
+       not settle in eight passes stops the bench.
+     - Model bench: 4 to 6 passes at the five corners.
+   * - M4
+     - The sigma of 64 copies is uncertain by about 9%, so 7 sigma was known to about
+       0.6 sigma.
+     - high
+     - 288 read copies and 128 sense copies, and the bench prints the margin's
+       uncertainty from the copy counts (``margin_sigma_uncertainty``).
+     - Model bench, sampled rows: 0.22 to 0.47 sigma, 0.29 at a margin of 7.
+   * - M5
+     - CI time was quoted from a run that shared the machine, with a projected saving, and
+       the leakage bench's second core for the split by block gated nothing.
+     - medium
+     - The split is ``benches/standby_split.sp`` behind ``make standby-split``, outside
+       CI, and CI times are those of a clean clone alone on the machine.
+     - CPU table in Design failures, "Cost of the sign-off, bench by bench".
+   * - M6
+     - The standby text gave most of the core's current to the sense PMOS (the sense
+       columns draw 267 of 1,051 nA), RWL to Q left out STROBE_RD to Q, the datasheet's
+       1 pJ of recharge named no run, and the pass edge ignored the flop's setup.
+     - low
+     - The texts follow the split and the read path. The 1 pJ sentence is withdrawn.
+       The model's deadline is STROBE plus its delay to STROBE_RD less the flop's setup,
+       both from block runs.
+     - README and datasheet, and the model bench's ``read_strobe_ps`` and ``setup_ps``.
+   * - M7
+     - ``make datasheet`` stopped before its plots whenever a run missed a row, because
+       ``signoff sim`` exits 1 then.
+     - medium
+     - A run counts by what it wrote (its row table and row lines, every row with a
+       value), and each run's missed rows are printed beside it.
+     - ``tests/test_datasheet_runs.py``.

@@ -710,14 +710,151 @@ Fix
    replica's load doubles with it. That change reaches the bitcell, the drawn array and every bench, and is left to
    the strobe redesign.
 
+Margin from the nominal design
+------------------------------
+
+Symptom
+   In a sampled run the margin in sigma started from that sample's own draw: the
+   measured column's read current and trip, the replica's current, the sense delay and
+   the code were the sample's, and the search then added the column's and the replica's
+   spreads once more. The current-to-offset map summed eight mismatched stacks, which at
+   ss, 0.9 V, -40 C read 0.285, 0.252 and 0.251 of their zero-offset current at -200 mV in
+   three samples where one nominal stack reads 0.278. The failing-slope sense delay was
+   taken once, and the sigma of 64 copies is itself uncertain by about 9%, so a figure of
+   7 was known to about 0.6 sigma.
+Cause
+   The model had been written around one sampled run's blocks, with no nominal
+   reference beside them.
+Fix
+   A sampled run now writes a nominal header (each ``_mismatch`` library section of the
+   kit replaced by its nominal one) and runs every block of the point on it, so the point
+   is the nominal design's in every run, and only the spreads come from the sample. The
+   offset map is one stack with ``mm_ok=0``, and its current at zero offset is the
+   reference each copy's current is mapped against. The sense delay and the search are
+   repeated at the failing slope until the failing current moves by less than 1% (4 to
+   6 passes). The read copies rose from 64 to 288 and the sense copies from 64 to 128.
+   The column's deadline is a setup time before STROBE_RD (next entry). Margins in sigma
+   of the two mismatch samples, before (CI run of be12cb1) and after (``signoff sim
+   signoff/bigstrobe.toml model model_point -j 8``, model figures):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Before
+        - After
+        - Uncertainty from the copies
+        - Failing read current
+        - Code
+      * - tt, 1.2 V, 27 C
+        - 10.08, 10.98
+        - 10.14, 9.59
+        - 0.42, 0.40
+        - 17.3%
+        - 5
+      * - ss, 0.9 V, -40 C
+        - 5.29, 6.03
+        - 5.60, 5.07
+        - 0.23, 0.21
+        - 20.8%
+        - 6
+      * - ff, 1.32 V, 85 C
+        - 11.03, 12.49
+        - 11.32, 11.01
+        - 0.47, 0.46
+        - 17.7%
+        - 5
+      * - sf, 0.9 V, -40 C
+        - 5.83, 6.59
+        - 6.05, 5.49
+        - 0.25, 0.23
+        - 20.7%
+        - 7
+      * - fs, 0.9 V, 85 C
+        - 7.87, 8.81
+        - 7.93, 7.33
+        - 0.33, 0.31
+        - 17.1%
+        - 4
+      * - tt, 0.9 V, -40 C
+        - not judged
+        - 6.57, 5.98
+        - 0.27, 0.25
+        - 19.1%
+        - 6
+      * - ff, 0.9 V, -40 C
+        - not judged
+        - 7.36, 6.73
+        - 0.31, 0.28
+        - 19.6%, 17.9%
+        - 6
+      * - fs, 0.9 V, -40 C
+        - not judged
+        - 6.96, 6.36
+        - 0.29, 0.27
+        - 18.9%
+        - 5
+
+   Both samples now share one point and differ only in their copies' spreads (a gate
+   offset sigma of 40.0 and 44.1 mV at ss), so the second sample is the lower at every
+   corner. The failing column keeps 17 to 21% of its read current, against 22 to 24%
+   before. Which of the changes moved it was not separated. The model's codes equal the
+   replica bench's at the five corners. ss and sf
+   still miss 7 sigma, and so do the new points at 0.9 V, -40 C of tt, ff and fs
+   (``model_margin_sigma_cold``): both rows stand in ``signoff/pending`` for the strobe
+   redesign.
+
+Setup of the data flops in the model
+------------------------------------
+
+Symptom
+   With the flop's setup counted on the replica's flop as well, the model calibrated to
+   code 7 at ss, 0.9 V, -40 C and 8 at sf, 0.9 V, -40 C, where the transistor runs
+   calibrate to 6 and 7 (calibration bench at ss, ``signoff sim ... calibration --corner
+   ss --at vdd=0.9 --at temp=-40``: code 6 in 9 clocks).
+Cause
+   The setup block drives SO from a bitline falling linearly at the replica's mean slope,
+   and there a flop with SO 303 ps ahead of the strobe never took its 1 at ss, 0.9 V,
+   -40 C. In the calibration bench at the same point (a copy of the deck that
+   ``signoff sim`` wrote, with the replica's nodes saved) the replica flop took REP_Q = 1
+   at its last search access with SO only 261 ps ahead of STROBE, and its SO rose in
+   930 ps from 10 to 90% against 1,140 ps in the block. Which part of the replica's
+   bitline makes its edge the faster was not separated.
+Fix
+   The model finds the code from the replica's crossing alone, which gives the
+   transistor codes (6 at ss and 7 at sf), and counts the setup on the columns only. A
+   column's load is wire, junctions and gates, close to the block's linear ramp. The
+   column's deadline is STROBE, plus the STROBE to STROBE_RD delay from the strobe block
+   (now run with RE high and the 16 data flops on STROBE_RD), less the setup. A flop
+   counts as capturing when Q rises at all inside the block's run, since Q is read a
+   cycle later. A first pass of 16 copies spaced 100 ps apart and a second across the
+   step where capture failed give the setup to about 7 ps.
+
+Datasheet runs stopped on a missed row
+--------------------------------------
+
+Symptom
+   ``make datasheet`` on a clean clone of 9ea8035 ran its twelve ``signoff sim`` runs in
+   1,781 s and then drew no plot.
+Cause
+   ``signoff sim`` exits 1 when any row it judged is missed (``model_margin_sigma`` at ss
+   and sf), and ``scripts/datasheet_runs.py`` counted every non-zero exit as a failed run.
+Fix
+   A run now counts by what ``signoff sim`` wrote. It gave its figures when its
+   ``spec/table.md`` and the row lines it printed (``build/datasheet/NAME.log``) name the
+   same rows and every row has a value. Each run's missed rows are printed beside it,
+   stretch rows marked, and a run with a row that has no value, or without a readable
+   table or log, still fails the target (``tests/test_datasheet_runs.py``). The whole
+   target was not rerun in this release.
+
 Standby current of the sense columns
 ------------------------------------
 
 Symptom
    The whole core drew 1,051.1 nA in standby at ff, 1.32 V, 85 C, against 1.124 nA per bit
    (288 nA for 256 bits) in the array's own row. The sense columns took 267.0 nA of it,
-   16.7 nA each, most of it through the off 2 um PMOS of the sense inverter (leakage bench
-   with each block on a supply of its own, ``signoff sim ... leakage --corner ff``).
+   16.7 nA each, most of it through the off 2 um PMOS of the sense inverter (standby split
+   bench, each block on a supply of its own, ``make standby-split``).
 Cause
    While RBL is precharged the sense PMOS sees its full VDS with its gate at VDD, and a
    0.13 um PMOS of 2 um leaks 7.5 nA there.
@@ -731,8 +868,8 @@ Fix
    pattern row could not be judged. Two stacked 2 um PMOS leaked as little but lowered
    the trip by 0.02 to 0.05 VDD, and two stacked 4 um devices kept the trip with four
    times the gate load on RBL (block screen of the sense inverter). The split by block
-   stays in the leakage bench, and the stretch row ``macro_standby`` (540 nA) stands
-   unmet. Even with no sense leakage the other blocks add up to about 780 nA, so the
+   is now ``make standby-split``, outside CI, and the stretch row ``macro_standby``
+   (540 nA) stands unmet. Even with no sense leakage the other blocks add up to about 780 nA, so the
    decoder (216.6 nA), the replica column (166.5 nA) and the write drivers (152.9 nA)
    need cuts too.
 

@@ -81,9 +81,29 @@ def test_code_ends_of_range():
     assert model.calibrated_code(1e-9, 0.2e-9, 9e-9) == (15, True)
 
 
+def strobe(**changes):
+    values = {"t_fixed": 1e-9, "t_tap": 0.2e-9, "t_read_strobe": 0.0, "t_setup": 0.0}
+    values.update(changes)
+    return values
+
+
 def test_margin_and_a_bitline_that_never_crosses():
-    assert model.strobe_margin(1e-9, 5, 0.2e-9, 1.5e-9) == pytest.approx(0.5e-9)
-    assert model.strobe_margin(1e-9, 5, 0.2e-9, math.inf) == pytest.approx(2e-9 - model.WINDOW)
+    assert model.strobe_margin(strobe(), 5, 1.5e-9) == pytest.approx(0.5e-9)
+    assert model.strobe_margin(strobe(), 5, math.inf) == pytest.approx(2e-9 - model.WINDOW)
+
+
+def test_read_deadline_gains_the_read_strobe_and_loses_the_setup():
+    # STROBE at 2 ns, STROBE_RD 0.3 ns later, and SO must lead it by 0.1 ns
+    assert model.read_deadline(strobe(t_read_strobe=0.3e-9, t_setup=0.1e-9), 5) == pytest.approx(2.2e-9)
+    assert model.strobe_margin(strobe(t_read_strobe=0.3e-9, t_setup=0.1e-9), 5, 1.5e-9) == pytest.approx(0.7e-9)
+    assert model.strobe_margin(strobe(t_setup=0.1e-9), 5, 1.5e-9) == pytest.approx(0.4e-9)
+
+
+def test_setup_moves_the_deadline_not_the_code():
+    # the replica crosses at 1.65 ns, so code 4 (1.8 ns) clears it whatever the setup
+    assert model.strobe_code(strobe(), 1.65e-9) == (5, False)
+    assert model.strobe_code(strobe(t_setup=0.2e-9), 1.65e-9) == (5, False)
+    assert model.read_deadline(strobe(t_setup=0.2e-9), 5) == pytest.approx(1.8e-9)
 
 
 # spread and bit errors
@@ -118,8 +138,8 @@ def test_log_bit_error_rate_beyond_underflow():
 
 def test_drift_table_applies_each_code_elsewhere():
     points = {
-        "cold": {"t_fixed": 1e-9, "t_tap": 0.2e-9, "t_replica": 1.65e-9, "access": 1.2e-9},
-        "hot": {"t_fixed": 1e-9, "t_tap": 0.1e-9, "t_replica": 1.25e-9, "access": 1.0e-9},
+        "cold": dict(strobe(), t_replica=1.65e-9, access=1.2e-9),
+        "hot": dict(strobe(t_tap=0.1e-9), t_replica=1.25e-9, access=1.0e-9),
     }
     table = model.drift_table(points)
     assert set(table) == {("cold", "hot"), ("hot", "cold")}
@@ -305,21 +325,24 @@ def test_offset_map_refuses_a_garbled_sweep():
 
 def test_offset_sigma_of_copies():
     offsets = exponential_offsets()
-    # copies drawn 20 mV apart in gate offset about the median
-    draws = np.array([-0.04, -0.02, 0.0, 0.02, 0.04])
+    # copies drawn 20 mV apart in gate offset about a point 10 mV below the nominal stack
+    draws = np.array([-0.04, -0.02, 0.0, 0.02, 0.04]) - 0.01
     currents = 7e-6 * np.exp(draws / 0.1)
-    assert offsets.sigma(currents) == pytest.approx(np.std(draws, ddof=1), rel=1e-3)
+    assert offsets.sigma(currents, 7e-6) == pytest.approx(np.std(draws, ddof=1), rel=1e-3)
+    assert np.median(offsets.copy_offsets(currents, 7e-6)) == pytest.approx(-0.01, abs=1e-4)
     with pytest.raises(ValueError):
-        offsets.sigma([7e-6, -1e-6, 7e-6])
+        offsets.sigma([7e-6, -1e-6, 7e-6], 7e-6)
     with pytest.raises(ValueError):
-        offsets.sigma([7e-6, 7e-6])
+        offsets.sigma([7e-6, 7e-6], 7e-6)
+    with pytest.raises(ValueError):
+        offsets.sigma(currents, 0.0)
 
 
 def margin_case(**changes):
     nominal = column(t_wl=0.5e-9, t_inv=0.5e-9)
     # replica crossing at 3.25 ns, halfway between the strobes of codes 4 and 5
     replica = column(t_wl=0.5e-9, t_inv=0.5e-9, i_read=10e-6 / 2.25)
-    values = {"column": nominal, "replica": replica, "t_fixed": 1e-9, "t_tap": 0.5e-9,
+    values = {"column": nominal, "replica": replica, "strobe": strobe(t_tap=0.5e-9),
               "offsets": exponential_offsets(), "sigma_offset": 0.01, "sigma_trip": 0.0,
               "replica_stacks": 10 ** 6}
     values.update(changes)
@@ -330,7 +353,7 @@ def test_margin_of_a_read_current_shortfall_alone():
     case = margin_case()
     # code 5 clears the replica, so code 6 strobes at 4 ns and leaves the column 3 ns to
     # discharge: a third of its current, 0.1 ln 3 V below its gate, 11.0 sigma of 10 mV
-    assert model.calibrated_code(1e-9, 0.5e-9, model.access_time(case["replica"]))[0] == 6
+    assert model.strobe_code(case["strobe"], model.access_time(case["replica"]))[0] == 6
     result = model.current_margin(**case)
     assert result["margin_sigma"] == pytest.approx(100 * 0.1 * math.log(3.0), abs=0.03)
     assert result["x_column"] < 0.0
@@ -357,7 +380,7 @@ def test_replica_spread_moves_the_code():
 
 
 def test_margin_of_a_column_that_fails_at_nominal_is_zero():
-    result = model.current_margin(**margin_case(t_fixed=0.2e-9, t_tap=0.05e-9))
+    result = model.current_margin(**margin_case(strobe=strobe(t_fixed=0.2e-9, t_tap=0.05e-9)))
     assert result["margin_sigma"] == pytest.approx(0.0, abs=1e-9)
 
 
@@ -372,3 +395,165 @@ def test_least_margin_in_both_orders():
     assert model.least_margin([large, small]) is small
     with pytest.raises(ValueError):
         model.least_margin([])
+
+
+def test_margin_with_the_replica_spread_known_answer():
+    # Code 5 strobes at 3.5 ns if the replica crosses before code 4's strobe at 3 ns: its
+    # discharge must fall from 2.25 to 2 ns, a current 1.125 times nominal, 0.1 ln 1.125 V
+    # of gate offset, 2.356 sigma of the four stacks' mean (10 mV / 2). The column then has
+    # 2.5 ns to discharge, needs 0.4 of its current and is 0.1 ln 2.5 V, 9.163 sigma, off.
+    hand = math.hypot(10 * math.log(2.5), 0.1 * math.log(1.125) / 0.005)
+    assert hand == pytest.approx(9.46, abs=0.01)
+    result = model.current_margin(**margin_case(replica_stacks=4))
+    assert result["margin_sigma"] == pytest.approx(hand, abs=0.03)
+    assert result["x_replica"] == pytest.approx(2.356, abs=0.03)
+
+
+def linear_offsets():
+    """Stack current falling linearly to a tenth of nominal at -0.45 V of gate offset."""
+    offsets = np.linspace(-0.45, 0.15, 1201)
+    return model.OffsetMap(offsets, 1.0 + offsets / 0.5)
+
+
+def test_margin_with_the_trip_spread_known_answer():
+    # With a linear map the failing draws lie on a line. At code 6 (deadline 4 ns) a trip
+    # lowered by dv needs (0.5 - dv) / 1.5 of the current, an offset of -(1 + dv) / 3 V, so
+    # x_column = -(1 + 0.1 x_trip) / 0.15 and the margin is the line's distance from the
+    # origin, 6.667 / sqrt(1 + 0.667^2).
+    case = margin_case(offsets=linear_offsets(), sigma_offset=0.05, sigma_trip=0.1)
+    result = model.current_margin(**case)
+    assert result["margin_sigma"] == pytest.approx((1 / 0.15) / math.hypot(1.0, 0.1 / 0.15), abs=0.02)
+    assert result["x_trip"] == pytest.approx(-3.077, abs=0.05)
+    assert result["x_column"] == pytest.approx(-4.615, abs=0.05)
+
+
+class SlopeRun:
+    """Block run whose sense delay is 0.5 ns plus 0.1 V over the bitline's slope."""
+
+    def __init__(self):
+        self.calls = []
+
+    def sense_edges(self, vdd, temp, v_trip, slopes, purpose="edges"):
+        self.calls.append(purpose)
+        return [0.5e-9 + 0.1 / slope for slope in slopes]
+
+
+def slope_point():
+    case = margin_case()
+    # 0.7 ns is the delay at the nominal slope of 10 uA on 20 fF
+    return dict(case["strobe"], vdd=1.2, temp=27.0, replica=case["replica"],
+                columns=[column(t_wl=0.5e-9, t_inv=0.7e-9)])
+
+
+def test_shortfall_margin_settles_the_failing_slope():
+    # At code 5 (deadline 3.5 ns) the column fails where (1 ns + 0.2 ns) / r = 2.5 ns,
+    # r = 0.48, 10 ln(1 / 0.48) sigma, with the replica 2.356 sigma fast as above. One pass
+    # at the nominal delay would give r = 1 / 2.3, 8.7 sigma in all.
+    run = SlopeRun()
+    result = model.shortfall_margin(run, slope_point(), exponential_offsets(), 0.01, 0.0)
+    hand = math.hypot(10 * math.log(1 / 0.48), 0.1 * math.log(1.125) / 0.005)
+    assert result["margin_sigma"] == pytest.approx(hand, abs=0.03)
+    assert result["read_ratio"] == pytest.approx(0.48, rel=0.01)
+    assert result["t_inv"] == pytest.approx(0.5e-9 + 0.2e-9 / 0.48, rel=0.01)
+    # r moves 12.7%, 2.5% and 0.5% after the first pass
+    assert result["passes"] == 4
+    assert len(run.calls) == 3
+
+
+def test_shortfall_margin_that_never_settles_fails():
+    class Oscillating(SlopeRun):
+        def sense_edges(self, vdd, temp, v_trip, slopes, purpose="edges"):
+            self.calls.append(purpose)
+            return [(0.3e-9 if len(self.calls) % 2 else 1.2e-9) for _ in slopes]
+
+    with pytest.raises(RuntimeError):
+        model.shortfall_margin(Oscillating(), slope_point(), exponential_offsets(), 0.01, 0.0)
+
+
+def test_copies_uncertainty_known_answers():
+    # the read stack alone: 6 sigma from 289 copies is known to 6 / sqrt(576)
+    alone = {"margin_sigma": 6.0, "x_column": -6.0, "x_trip": 0.0, "x_replica": 0.0}
+    assert model.copies_uncertainty(alone, 289, 64) == pytest.approx(0.25, abs=1e-9)
+    # 3 and 4 sigma: 9/5 and 16/5 sigma per unit of relative error, over sqrt(100) and sqrt(64)
+    split = {"margin_sigma": 5.0, "x_column": -3.0, "x_trip": 4.0, "x_replica": 0.0}
+    assert model.copies_uncertainty(split, 51, 33) == pytest.approx(math.hypot(0.18, 0.4), abs=1e-9)
+    # the replica's draw shares the read copies' sigma
+    replica = {"margin_sigma": 5.0, "x_column": -3.0, "x_trip": 0.0, "x_replica": 4.0}
+    assert model.copies_uncertainty(replica, 51, 33) == pytest.approx(0.5, abs=1e-9)
+    with pytest.raises(ValueError):
+        model.copies_uncertainty(alone, 1, 64)
+
+
+def test_linear_figure_missing_leaves_the_margin(capsys):
+    assert model.linear_margin_sigma(1e-9, math.inf) is None
+    assert model.linear_margin_sigma(1e-9, 0.5e-9) == pytest.approx(2.0)
+    model.report_figures({"margin_sigma": 5.5, "linear_margin_sigma": model.linear_margin_sigma(1e-9, math.inf)})
+    printed = capsys.readouterr()
+    assert "margin_sigma = 5.5" in printed.out
+    assert "linear_margin_sigma" not in printed.out
+    assert "no linear_margin_sigma" in printed.err
+
+
+# offset sweep record, nominal header and setup
+
+def write_sweep(path, gates, currents):
+    path.write_text("".join(f" {gate:.6e} {current:.6e}\n" for gate, current in zip(gates, currents)))
+
+
+def test_offset_ratios_of_a_canned_sweep(tmp_path):
+    gates = np.arange(0.135, 1.05 + 1e-9, 0.0025)
+    path = tmp_path / "offsets.txt"
+    write_sweep(path, gates, 2e-6 * np.exp((gates - 0.9) / 0.1))
+    offsets, ratios, at_zero = model_blocks.offset_ratios(path, 0.9)
+    assert at_zero == pytest.approx(2e-6, rel=1e-3)
+    assert np.interp(-0.2, offsets, ratios) == pytest.approx(math.exp(-2.0), rel=1e-3)
+    assert model.OffsetMap(offsets, ratios).offset(math.exp(-2.0)) == pytest.approx(-0.2, abs=1e-3)
+
+
+def test_offset_ratios_refuse_a_garbled_or_short_sweep(tmp_path):
+    path = tmp_path / "offsets.txt"
+    path.write_text(" 0.135 2e-7\n 0.5 nan?\n 1.05 4e-6\n")
+    with pytest.raises(ValueError):
+        model_blocks.offset_ratios(path, 0.9)
+    # a sweep that stops below VDD never reaches zero offset
+    write_sweep(path, np.linspace(0.135, 0.8, 50), np.linspace(1e-7, 1e-6, 50))
+    with pytest.raises(ValueError):
+        model_blocks.offset_ratios(path, 0.9)
+    write_sweep(path, np.linspace(0.135, 1.05, 50), np.zeros(50))
+    with pytest.raises(ValueError):
+        model_blocks.offset_ratios(path, 0.9)
+    with pytest.raises(OSError):
+        model_blocks.offset_ratios(tmp_path / "none.txt", 0.9)
+
+
+def test_nominal_header_drops_each_mismatch_section():
+    sampled = ("* ss sample 1\n.lib /kit/cornerMOSlv.lib mos_ss_mismatch\n"
+               ".lib /kit/cornerRES.lib res_wcs_mismatch\n.lib /kit/cornerDIO.lib dio_ss\n"
+               ".option seed=1\n")
+    nominal = model_blocks.nominal_header(sampled)
+    assert ".lib /kit/cornerMOSlv.lib mos_ss\n" in nominal
+    assert ".lib /kit/cornerRES.lib res_wcs\n" in nominal
+    assert ".lib /kit/cornerDIO.lib dio_ss\n" in nominal
+    assert "_mismatch" not in nominal
+    with pytest.raises(ValueError):
+        model_blocks.nominal_header(nominal)
+
+
+def test_setup_from_the_copies_that_capture():
+    leads = [-0.1e-9, 0.0, 0.1e-9, 0.2e-9, 0.3e-9]
+    # a late capture still counts, a Q that never rises does not
+    delays = [math.inf, math.inf, 0.9e-9, 0.4e-9, 0.3e-9]
+    assert model_blocks.setup_time(leads, delays) == pytest.approx((0.1e-9, 0.0))
+    assert model_blocks.setup_time(leads[::-1], delays[::-1]) == pytest.approx((0.1e-9, 0.0))
+    # a miss above a capture sets the setup
+    assert model_blocks.setup_time(leads, [0.3e-9, 0.3e-9, 0.3e-9, math.inf, 0.3e-9]) == pytest.approx((0.3e-9, 0.2e-9))
+    assert model_blocks.setup_time(leads, [0.3e-9] * 5) == (pytest.approx(-0.1e-9), None)
+
+
+def test_setup_refuses_a_flop_that_never_captures():
+    with pytest.raises(ValueError):
+        model_blocks.setup_time([0.0, 0.1e-9], [0.3e-9, math.inf])
+    with pytest.raises(ValueError):
+        model_blocks.setup_time([0.0, 0.1e-9], [0.3e-9])
+    with pytest.raises(ValueError):
+        model_blocks.setup_time([0.0], [0.3e-9])

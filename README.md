@@ -145,8 +145,10 @@ from RWL15 and from the falling clock, taking the slower bit (CI run, extracted)
 | sf, 0.9 V, -40 C | 7 | 1.467 ns | 6.58 ns | 7.54 ns |
 | fs, 0.9 V, 85 C | 4 | 1.057 ns | 4.79 ns | 5.70 ns |
 
-Q follows the calibrated strobe, not the bitline, so RWL to Q is RWL to SO plus the
-strobe's lead over the slowest column. Over the 30 mismatch samples at ss, CLK to Q reached
+Q follows the calibrated strobe, not the bitline, so RWL to Q is RWL to SO, plus the
+strobe's lead over the slowest column, plus the delay from STROBE to STROBE_RD and on to
+Q. At ss, 0.9 V, -40 C the model bench's strobe block gives 444 ps from STROBE to
+STROBE_RD, and the sense flop's own STROBE_RD to Q is about 0.59 ns. Over the 30 mismatch samples at ss, CLK to Q reached
 11.76 ns. `make fast` ran the macro at 100 MHz at typical: calibration ended at code 5,
 and the checkerboard read with no error in 256 bits before the run stopped on a NaN
 iterate at 0.562 us in the complement's writes (1,626 s of CPU, Design failures, "The
@@ -154,10 +156,14 @@ macro at 100 MHz").
 
 ### Standby current of the macro
 
-The leakage bench also holds a copy of the core with each block on a supply of its own,
-in the same standby state (clock high, wordlines low, bitlines precharged, delay-line
-bias off). The parts add up to the core's own figure (CI run, ff, 1.32 V, 85 C,
-extracted array).
+The leakage bench gives the core's standby current (`macro_standby_na`). Its split by
+block is a deck of its own outside the sign-off, `benches/standby_split.sp`, which holds
+the core in the leakage bench's standby state (clock high, wordlines low, bitlines
+precharged, delay-line bias off) beside a copy with each block on a supply of its own.
+`make standby-split` runs it at ff, 1.32 V, 85 C in about 155 s of ngspice analysis. The
+parts add up to the core's own figure within 1e-5 % (`make standby-split` on the
+extracted array). The sense columns draw a quarter of the core's current, and the row
+decoder, the replica column, the write drivers and the array together more than half.
 
 | block | standby current |
 |---|---|
@@ -303,24 +309,38 @@ trip counts as a whole low phase late (25 ns).
 | V_trip, I_keeper | `rbl_sense` alone, its bitline swept: the trip where SO crosses VDD/2, and the keeper's mean current over the swing |
 | C_RBL, I_read, I_leak, t_wl | the extracted array with the row decoder, every foot and write driver and the sense of columns 0 and 15, each bitline held by a source through an ammeter: a ramp from VDD to the trip in phase A gives the load, steps through the swing with the wordline shut and open give the idle draw and the read current, and the read current lost while the decoder opens the wordline gives t_wl |
 | t_inv | `rbl_sense` driven by a bitline ramp at the column's own slope, from the trip to SO at VDD/2 |
-| t_fixed, t_tap | decoder, replica column, delay line and control wires, one replica access at code 15 |
+| t_fixed, t_tap, STROBE to STROBE_RD | decoder, replica column, delay line and control wires, one replica access at code 15 with RE high as well, so STROBE_RD fires into the 16 data flops that load it in a read |
+| flop setup | 16 copies of `rbl_sense` whose bitlines fall at the replica's slope at staggered times before one strobe edge, then 16 more across the step where capture failed: the least lead of SO's 50% point over the strobe's at which the strobe to Q delay stays within 10% of that of the longest lead |
 | replica load and current | `replica_column` with the decoder, as for a column |
-| sigma of I_read and V_trip | 64 copies of the cell's read stack and 64 of `rbl_sense` inside one mismatch sample |
-| read current against gate offset | eight copies of the cell's read stack in parallel, the read driver's gate swept from 0.15 VDD to VDD + 0.15 V with the bitline at the middle of the swing |
-| sense delay at the failing slope | `rbl_sense` driven at the slope of the column at its point of failure |
+| sigma of I_read and V_trip | 288 copies of `bitcell8t` reading and 128 of `rbl_sense` inside one mismatch sample |
+| read current against gate offset | one read stack of the cell's sizes without a mismatch draw (`mm_ok=0`), the read driver's gate swept from 0.15 VDD to VDD + 0.15 V with the bitline at the middle of the swing; its current at zero offset is the copies' reference |
+| sense delay at the failing slope | `rbl_sense` driven at the slope of the column at its point of failure, repeated with the search until that point settles |
 
 The margin in sigma is not a time margin over a linearised spread, because a column
 misses the strobe only when its read current has fallen to about a fifth of nominal. The
-model asks instead how far mismatch must go before a column's sense output just meets
-the calibrated strobe. Three spreads are searched together, each in its own sigma: the
-gate offset of the column's read stack, its sense trip, and the mean gate offset of the
-replica's four stacks, which moves the calibrated code. For each trip and replica draw
-the column's failing offset follows from the access equation, with the sense delay taken
-again at the failing bitline slope, and the margin is the smallest length of the three
-draws at the point of failure. The offset's sigma comes from the copies' currents,
-mapped to a gate offset through a sweep of eight read stacks against an offset on the
-read driver's gate. The Gaussian tail beyond that margin gives the bit-error rate per
-read. The rate and the margin in sigma are model figures only.
+model asks instead how far mismatch must go from the nominal design before a column's
+sense output rises later than a setup time before STROBE_RD at the calibrated code.
+Three spreads are searched together, each in its own sigma: the gate offset of the
+column's read stack, its sense trip, and the mean gate offset of the replica's four
+stacks, which moves the calibrated code. For each trip and replica draw the column's
+failing offset follows from the access equation. The sense delay is then taken again at
+the failing bitline slope and the search repeated until the failing read current moves
+by less than 1% (four to six passes), and the margin is the smallest length of the three
+draws at the point of failure. The Gaussian tail beyond that margin gives the bit-error
+rate per read. The rate and the margin in sigma are model figures only.
+
+The point is the nominal design's in every run, a sampled run included: its blocks run
+with the kit's nominal model sections in place of the mismatch ones, and only the
+spreads come from the sample. The offset's sigma is that of the copies' gate offsets,
+each mapped from its current over the nominal stack's through the nominal stack's sweep,
+so each spread is counted once. The mismatch of the keeper, the sense delay, the decoder
+and the delay line is not searched. A sample sigma of n copies is itself uncertain by
+about 1/sqrt(2(n - 1)) of its value, and the bench prints the margin's uncertainty from
+that (`margin_sigma_uncertainty`, 0.29 sigma at a margin of 7 with 288 read copies).
+
+The code is found from the replica's crossing alone, as the macro's calibration finds it
+(see Design failures, "Setup of the data flops in the model"), and the column's deadline
+is STROBE plus the STROBE to STROBE_RD delay less the flop's setup.
 
 In each corner's run without mismatch the bench also runs the read bench's deck
 (`benches/read.sp`) and prints the difference as `access_error_pct`, and it finds the
