@@ -3,7 +3,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: setup all tables array stimulus ctrl driver logic flow generated-check test rules macro fast standby-split layout crossings standin-clamp corners-standin datasheet clean
+.PHONY: setup all tables array stimulus ctrl driver logic flow generated-check test rules macro fast standby-split margin-cold layout crossings standin-clamp corners-standin datasheet clean
 
 all: tables array stimulus ctrl driver layout
 
@@ -81,6 +81,10 @@ fast: setup all
 # the macro core's standby current by block, at the leakage row's point, outside CI
 standby-split: all
 	signoff sim signoff/bigstrobe.toml standby_split --corner ff --at vdd=1.32 --at temp=85 --out $(BUILD)/standby_split
+
+# the model's margin in sigma at 0.9 V, -40 C of the corners whose own point is elsewhere, outside CI
+margin-cold: all
+	signoff sim signoff/bigstrobe.toml model --corner tt,ff,fs --at vdd=0.9 --at temp=-40 --samples 2 --out $(BUILD)/margin_cold
 
 # each block's shortest bench at the crossings, outside CI
 crossings: all

@@ -172,10 +172,6 @@ class OffsetMap:
             raise ValueError(f"nominal read current not positive: {reference}")
         return np.array([self.offset(current / reference) for current in currents])
 
-    def sigma(self, currents, reference):
-        """Spread of the copies' gate offsets."""
-        return float(np.std(self.copy_offsets(currents, reference), ddof=1))
-
 
 def with_read_ratio(column, ratio):
     return dict(column, i_read=column["i_read"] * ratio)

@@ -435,9 +435,9 @@ xdelay RWL_REP VDD VDD VDD VDD BIAS_EN PCH_B STROBE VDD 0 delay_line"""
         the strobe to Q delay of the first pass's copy with the longest lead.
 
         A flop that takes its 1 at all inside the run counts, however late, because Q is
-        read a cycle later. A first pass spreads the copies' SO leads over SETUP_LEADS and a second pass over
-        the step between the longest late lead and the next, so the result's resolution
-        is a fifteenth of that step.
+        read only at the next clock edge. A first pass spreads the copies' SO leads over
+        SETUP_LEADS and a second pass over the step between the longest late lead and the
+        next, so the result's resolution is a fifteenth of that step.
         """
         if slope <= 0.0:
             raise ValueError(f"setup: bitline slope {slope} never falls")

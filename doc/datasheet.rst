@@ -10,11 +10,8 @@ and writes without error from 0.9 to 1.32 V and from -40 to 85 C.
 Every figure below names the run that made it and says whether it comes from the model,
 the schematic or the extracted layout. "Extracted" means the extracted bitcell array with
 the periphery on its schematic and estimated control wires. "CI run" is the ``signoff
-run`` of ``bash .ci/run`` on a clean clone of commit be12cb1, whose circuits and logic
-are this release's. Its model, replica and drift benches used the default sparse
-solver, which this release replaces with KLU. Reruns with KLU gave the same figures to
-the digits printed here, but for a drift margin of 0.879 ns at ff against 0.894 ns
-(Design failures, "Cost of the sign-off, bench by bench"). "Datasheet runs" are the ``signoff sim`` runs of ``make
+run`` of ``bash .ci/run`` on a clean clone of commit 371d14e, whose circuits, logic and
+model are this release's. "Datasheet runs" are the ``signoff sim`` runs of ``make
 datasheet`` on commit 482a313, listed in ``scripts/datasheet_runs.py``, whose circuits
 and benches are also this release's.
 
@@ -229,9 +226,9 @@ Read timing at each corner
 The model bench of the CI run gives these figures at each corner's own supply
 and temperature. Transistor access is the read bench's circuit on the extracted array,
 simulated in the same run. The rest are model figures: the code the calibration finds,
-the strobe margin over the slower of columns 0 and 15 at that code, in nanoseconds, in
-taps and in sigma of the mismatch that misses the strobe (smaller of two mismatch
-samples), and the
+the strobe margin over the slower of columns 0 and 15 at that code (to a setup time
+before STROBE_RD), in nanoseconds, in taps and in sigma of the mismatch that misses it
+(smaller of two mismatch samples), and the
 least margin when the code found at one supply and temperature extreme of the process is
 used at another.
 
@@ -253,46 +250,46 @@ used at another.
      - 0.528 ns
      - 1.0%
      - 5
-     - 1.47 ns
-     - 7.3
-     - 10.08
-     - 1.13 ns
+     - 1.58 ns
+     - 7.9
+     - 9.59
+     - 1.22 ns
    * - ss, 0.9 V, -40 C
      - 2.038 ns
      - 2.000 ns
      - 1.9%
      - 6
-     - 6.20 ns
-     - 9.0
-     - 5.29
-     - 1.41 ns
+     - 6.32 ns
+     - 9.2
+     - 5.07
+     - 1.50 ns
    * - ff, 1.32 V, 85 C
      - 0.351 ns
      - 0.370 ns
      - 5.2%
      - 5
-     - 0.95 ns
-     - 6.8
-     - 11.03
-     - 0.89 ns
+     - 1.04 ns
+     - 7.4
+     - 11.01
+     - 0.97 ns
    * - sf, 0.9 V, -40 C
      - 1.475 ns
      - 1.449 ns
      - 1.8%
      - 7
-     - 4.32 ns
-     - 9.1
-     - 5.83
-     - 1.08 ns
+     - 4.39 ns
+     - 9.3
+     - 5.49
+     - 1.17 ns
    * - fs, 0.9 V, 85 C
      - 1.065 ns
      - 1.021 ns
      - 4.1%
      - 4
-     - 2.91 ns
-     - 6.8
-     - 7.87
-     - 1.00 ns
+     - 3.07 ns
+     - 7.2
+     - 7.33
+     - 1.10 ns
 
 The specification holds the model's access within 15% of the transistors at every
 corner. The project's own rows ask for a margin of at least 7 sigma (a bit-error rate of
@@ -302,7 +299,7 @@ column's sense output miss the data flop's setup before STROBE_RD at the calibra
 code (read-stack gate offset, sense trip and the replica's stack offset together). Each
 figure carries about 0.2 to 0.5 sigma of uncertainty from the number of copies that give
 its spreads. It stands below 7 sigma at ss and sf, and at 0.9 V, -40 C at tt, ff and
-fs, which the strobe redesign must mend.
+fs (``make margin-cold``), which the strobe redesign must mend.
 
 Read latency at each corner
 ---------------------------

@@ -333,7 +333,7 @@ Review of the margin model
      - high
      - 288 read copies and 128 sense copies, and the bench prints the margin's
        uncertainty from the copy counts (``margin_sigma_uncertainty``).
-     - Model bench, sampled rows: 0.22 to 0.47 sigma, 0.29 at a margin of 7.
+     - Model bench, sampled rows: 0.21 to 0.47 sigma, 0.29 at a margin of 7.
    * - M5
      - CI time was quoted from a run that shared the machine, with a projected saving, and
        the leakage bench's second core for the split by block gated nothing.

@@ -800,9 +800,10 @@ Fix
    corner. The failing column keeps 17 to 21% of its read current, against 22 to 24%
    before. Which of the changes moved it was not separated. The model's codes equal the
    replica bench's at the five corners. ss and sf
-   still miss 7 sigma, and so do the new points at 0.9 V, -40 C of tt, ff and fs
-   (``model_margin_sigma_cold``): both rows stand in ``signoff/pending`` for the strobe
-   redesign.
+   still miss 7 sigma, and ``model_margin_sigma`` stands in ``signoff/pending`` for the
+   strobe redesign. The points at 0.9 V, -40 C of tt, ff and fs miss it too. They ran as
+   a row of their own in the CI run of 371d14e and were then taken out of the sign-off
+   for its time, and ``make margin-cold`` runs them.
 
 Setup of the data flops in the model
 ------------------------------------
@@ -827,7 +828,7 @@ Fix
    column's deadline is STROBE, plus the STROBE to STROBE_RD delay from the strobe block
    (now run with RE high and the 16 data flops on STROBE_RD), less the setup. A flop
    counts as capturing when Q rises at all inside the block's run, since Q is read a
-   cycle later. A first pass of 16 copies spaced 100 ps apart and a second across the
+   clock edge later. A first pass of 16 copies spaced 100 ps apart and a second across the
    step where capture failed give the setup to about 7 ps.
 
 Datasheet runs stopped on a missed row
@@ -987,3 +988,80 @@ Fix
    verification runs sharing the machine for its last 30 minutes. The projection with
    every macro run whole stays far above 110 minutes, so the next step is a cheaper
    macro run, not fewer checks.
+
+Cost of the sign-off with the margin from the nominal design
+------------------------------------------------------------
+
+Symptom
+   ``bash .ci/run`` on a clean clone of 371d14e, alone on the machine, took 6,390 s: the
+   sign-off's rows 5,724 s and its four planted faults 592 s, all caught. That is over the
+   90 minutes allowed, where the clean CI run of 9ea8035 had taken 3,863 s.
+Cause
+   The machine is slower. The same typical macro run, with the same 7,859 timepoints
+   and 60,158 iterations, took 2,381 s of CPU here against about 1,300 to 1,500 s for each
+   macro run that ended in the run of 9ea8035. The rows' runs add up to about 45,100 s of
+   CPU, 94 minutes of eight cores, and the runs were packed well enough that the rows
+   took 95 minutes. The model bench also grew: its sampled runs now take the nominal
+   point as well, the strobe block carries the 16 data flops, the setup block is new,
+   and the spread block holds 288 read and 128 sense copies. CPU of each bench in that
+   run, with eight runs at a time (ngspice's analysis time for the decks, each run's
+   elapsed time for the command benches):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - CPU each
+        - CPU in all
+      * - macro
+        - 22
+        - 110 to 2,502 s
+        - 22,320 s
+      * - replica
+        - 35
+        - 210 to 323 s
+        - 9,849 s
+      * - model
+        - 21
+        - 148 to 1,464 s
+        - 7,818 s
+      * - power
+        - 1
+        - 1,988 s
+        - 1,988 s
+      * - drift
+        - 4
+        - 201 to 226 s
+        - 870 s
+      * - leakage
+        - 1
+        - 783 s
+        - 783 s
+      * - read
+        - 1
+        - 444 s
+        - 444 s
+      * - calibration
+        - 1
+        - 228 s
+        - 228 s
+      * - cell, trip, flow, logic, model_point
+        - 453
+        - under 120 s
+        - 592 s
+
+   Of the model's 21 runs, the five without mismatch took 832 to 1,464 s (the read bench
+   and four drift points beside the corner's own), and the 16 sampled runs 148 to 254 s.
+   In a design run alone the spread block with 288 read and 64 sense copies took 75 s at
+   ss, and 130 s with 128 sense copies. The leakage bench without its second core took
+   783 s against 1,348 s in the CI run of be12cb1, on a machine of about this speed.
+   The five macro runs that ended took 2,164 to 2,502 s, 2,353 s on average. Had all
+   22 run whole at that cost, the macro bench alone would take about 51,800 s and the
+   rows about 74,600 s of CPU, 155 minutes of eight cores, before the planted faults.
+Fix
+   Partial. The six sampled runs at 0.9 V, -40 C of tt, ff and fs (1,019 s in that
+   run) left the sign-off for ``make margin-cold``, and the standby split left it
+   for ``make standby-split``. The sign-off stays over 90 minutes on this machine, and
+   the macro run's own cost is the lever that remains (timepoints and what the deck
+   simulates beyond the macro), left to the strobe redesign's release.

@@ -328,14 +328,15 @@ def test_offset_sigma_of_copies():
     # copies drawn 20 mV apart in gate offset about a point 10 mV below the nominal stack
     draws = np.array([-0.04, -0.02, 0.0, 0.02, 0.04]) - 0.01
     currents = 7e-6 * np.exp(draws / 0.1)
-    assert offsets.sigma(currents, 7e-6) == pytest.approx(np.std(draws, ddof=1), rel=1e-3)
-    assert np.median(offsets.copy_offsets(currents, 7e-6)) == pytest.approx(-0.01, abs=1e-4)
+    found = offsets.copy_offsets(currents, 7e-6)
+    assert found == pytest.approx(draws, abs=1e-4)
+    assert np.std(found, ddof=1) == pytest.approx(np.std(draws, ddof=1), rel=1e-3)
     with pytest.raises(ValueError):
-        offsets.sigma([7e-6, -1e-6, 7e-6], 7e-6)
+        offsets.copy_offsets([7e-6, -1e-6, 7e-6], 7e-6)
     with pytest.raises(ValueError):
-        offsets.sigma([7e-6, 7e-6], 7e-6)
+        offsets.copy_offsets([7e-6, 7e-6], 7e-6)
     with pytest.raises(ValueError):
-        offsets.sigma(currents, 0.0)
+        offsets.copy_offsets(currents, 0.0)
 
 
 def margin_case(**changes):

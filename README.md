@@ -79,9 +79,10 @@ READY record and checks all 512 read bits 1 ns before each following rising edge
 ## Results
 
 Each figure names the run that made it. "CI run" is the `signoff run` of each
-configuration inside `bash .ci/run` on a clean clone of commit be12cb1, whose netlists,
-benches, model, logic and flow are those described here but for the solver of the model
-and replica decks (Design failures, "Cost of the sign-off, bench by bench"). It simulates
+configuration inside `bash .ci/run` on a clean clone of commit 371d14e, alone on the
+machine. Its netlists, benches, model, logic and flow are those described here, but it
+also held the row at 0.9 V, -40 C of tt, ff and fs that `make margin-cold` now runs
+outside CI. It simulates
 the extracted array in every bench that holds it, so "extracted" below means the
 extracted array with the periphery on its schematic and estimated control wires.
 "Model" figures come from `bigstrobe/model.py`, whose parameters are block simulations of
@@ -116,21 +117,28 @@ the same run and corner.
 | read_replica_q (own) | 0 errors | 0 at the five corners | CI run, replica bench | extracted |
 | read_replica_mismatch (own) | >= 1 tap | 7.02 taps, smallest of 30 samples, code 5 to 8 | CI run, replica bench, ss, 0.9 V, -40 C | extracted |
 | drift_reads_cold, drift_reads_hot (own) | 0 errors | 0 at ss and ff, both ways | CI run, drift bench | extracted |
-| model_margin_sigma (own) | >= 7 sigma | unmet at ss (5.29 and 6.03) and sf (5.83 and 6.59); 7.87 at fs, 10.08 at tt and 11.03 at ff, smallest of two samples (`signoff/pending`) | CI run, model bench, 2 mismatch samples at each corner | model |
-| model_margin_slow (own) | >= 1 tap | 8.99 taps (6.20 ns, code 6) | CI run, model_point bench, ss, 0.9 V, -40 C | model |
-| model_drift_margin (own) | >= 0 ns | 0.894 ns at least (ff), 1.00 to 1.41 ns at the other corners | CI run, model bench | model |
+| model_margin_sigma (own) | >= 7 sigma | unmet at ss (5.60 and 5.07) and sf (6.05 and 5.49); 7.33 at fs, 9.59 at tt and 11.01 at ff, smallest of two samples, each uncertain by 0.2 to 0.5 sigma (`signoff/pending`) | CI run, model bench, 2 mismatch samples at each corner | model |
+| model_margin_slow (own) | >= 1 tap | 9.16 taps (6.32 ns, code 6) | CI run, model_point bench, ss, 0.9 V, -40 C | model |
+| model_drift_margin (own) | >= 0 ns | 0.967 ns at least (ff), 1.10 to 1.50 ns at the other corners | CI run, model bench | model |
 
-The `.ci/run` of these figures took 8,039 s, of which the sign-off's rows took 6,499 s
-and its planted faults 1,469 s, over the 90 minutes that CI is allowed. Design runs
-sharing the machine slowed its last 30 minutes. The CPU of each bench and the switch of
-the model, replica and drift decks to KLU, which saves about a fifth of the sign-off, are
-in Design failures, "Cost of the sign-off, bench by bench".
+The `.ci/run` of these figures took 6,390 s, of which the sign-off's rows took 5,724 s
+and its planted faults 592 s. That is over the 90 minutes that CI is allowed. The rows'
+runs add up to about 45,100 s of CPU, 94 minutes of eight cores, and the macro runs alone
+to 22,320 s. This machine ran the typical macro run in 2,381 s of CPU, where the clean
+CI run of 9ea8035 took about 1,300 to 1,500 s for each macro run that ended. The CPU of
+each bench is in Design failures, "Cost of the sign-off, bench by bench".
 
-The margin in sigma is the least mismatch, in sigma of the read stack's gate offset, the
-sense trip and the replica's stack offset together, at which a column just meets the
-strobe. At ss the failing column keeps 22 to 24% of its read current, 5.3 to 6.0 sigma of
-a 35 to 41 mV gate-referred spread. The linearised figure of earlier releases read 64 to
-162 sigma in the same runs.
+The margin in sigma is the least mismatch from the nominal design, in sigma of the read
+stack's gate offset, the sense trip and the replica's stack offset together, at which a
+column's sense output just meets a setup time before STROBE_RD. The sign-off takes it
+at each corner's own point. At 0.9 V, -40 C, where the margin is lowest, it was 6.57 and
+5.98 sigma at tt, 7.36 and 6.73 at ff and 6.96 and 6.36 at fs (CI run of 371d14e, which
+held these points as a row, model figure). Their six sampled runs took 1,019 s
+in the CI run of 371d14e, and the sign-off is already over its time, so these points
+stay outside CI (Design failures, "Cost of the sign-off, bench by bench"). At ss the failing column keeps
+21% of its read current, 5.1 to 5.6 sigma of a 40 to 44 mV gate-referred spread, each
+figure uncertain by about 0.2 sigma from its 288 read and 128 sense copies. The
+linearised figure read 52 to 150 sigma in the same runs.
 
 ### Read latency
 
@@ -148,7 +156,7 @@ from RWL15 and from the falling clock, taking the slower bit (CI run, extracted)
 Q follows the calibrated strobe, not the bitline, so RWL to Q is RWL to SO, plus the
 strobe's lead over the slowest column, plus the delay from STROBE to STROBE_RD and on to
 Q. At ss, 0.9 V, -40 C the model bench's strobe block gives 444 ps from STROBE to
-STROBE_RD, and the sense flop's own STROBE_RD to Q is about 0.59 ns. Over the 30 mismatch samples at ss, CLK to Q reached
+STROBE_RD, and its setup block 794 ps from the flop's strobe to Q (CI run, model). Over the 30 mismatch samples at ss, CLK to Q reached
 11.76 ns. `make fast` ran the macro at 100 MHz at typical: calibration ended at code 5,
 and the checkerboard read with no error in 256 bits before the run stopped on a NaN
 iterate at 0.562 us in the complement's writes (1,626 s of CPU, Design failures, "The
@@ -192,7 +200,7 @@ the first row only (`tests/faults/ties_first_row_only.patch`) failed the own LU.
 ### Calibration and cost of every macro run
 
 The code and CAL_FAIL are those the macro deck printed one clock edge after READY in
-each run of the CI run on be12cb1. Every run but ss, 0.9 V, 85 C had finished its
+each run of the CI run on 371d14e. Every run but ss, 0.9 V, 85 C had finished its
 calibration before it ended or stopped, and a run that stops still prints them, although
 the sign-off voids every figure of such a run. A stop is "time step too small" after a
 NaN iterate (Design failures, "NaN iterates after the read foot"). CPU is ngspice's
@@ -202,28 +210,28 @@ circuit is unchanged since.
 
 | corner | VDD | temp | code | CAL_FAIL | end | timepoints | iterations | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.2 V | 27 C | 5 | 0 | end | 7,859 | 60,158 | 2,311 s |
-| tt | 0.8 V | 27 C | 6 | 0 | stop at 0.558 us | 907 | 8,297 | 325 s |
-| tt | 0.9 V | -40 C | 6 | 0 | stop at 0.754 us | 1,350 | 11,909 | 455 s |
-| tt | 1.32 V | -40 C | 6 | 0 | stop at 1.602 us | 3,394 | 27,865 | 1,089 s |
-| tt | 0.9 V | 85 C | 5 | 0 | stop at 2.503 us | 4,900 | 44,008 | 1,671 s |
-| tt | 1.32 V | 85 C | 5 | 0 | end | 8,117 | 55,566 | 2,183 s |
-| ss | 0.9 V | -40 C | 6 | 0 | stop at 0.605 us | 1,070 | 10,485 | 414 s |
-| ss | 1.32 V | -40 C | 5 | 0 | stop at 1.052 us | 2,143 | 17,777 | 722 s |
-| ss | 0.9 V | 85 C | none | none | stop at 0.254 us, in calibration | 344 | 2,950 | 107 s |
+| tt | 1.2 V | 27 C | 5 | 0 | end | 7,859 | 60,158 | 2,381 s |
+| tt | 0.8 V | 27 C | 6 | 0 | stop at 0.558 us | 907 | 8,297 | 363 s |
+| tt | 0.9 V | -40 C | 6 | 0 | stop at 0.754 us | 1,350 | 11,909 | 442 s |
+| tt | 1.32 V | -40 C | 6 | 0 | stop at 1.602 us | 3,394 | 27,865 | 1,096 s |
+| tt | 0.9 V | 85 C | 5 | 0 | stop at 2.503 us | 4,900 | 44,008 | 1,678 s |
+| tt | 1.32 V | 85 C | 5 | 0 | end | 8,117 | 55,566 | 2,226 s |
+| ss | 0.9 V | -40 C | 6 | 0 | stop at 0.605 us | 1,070 | 10,485 | 397 s |
+| ss | 1.32 V | -40 C | 5 | 0 | stop at 1.052 us | 2,143 | 17,777 | 656 s |
+| ss | 0.9 V | 85 C | none | none | stop at 0.254 us, in calibration | 344 | 2,950 | 110 s |
 | ss | 1.32 V | 85 C | 5 | 0 | stop at 1.502 us | 3,034 | 23,515 | 925 s |
-| ff | 0.9 V | -40 C | 7 | 0 | stop at 0.804 us | 1,456 | 12,385 | 465 s |
-| ff | 1.32 V | -40 C | 6 | 0 | end | 8,260 | 60,694 | 2,372 s |
-| ff | 0.9 V | 85 C | 5 | 0 | end | 7,201 | 60,969 | 2,332 s |
-| ff | 1.32 V | 85 C | 5 | 0 | end | 7,741 | 51,747 | 1,994 s |
-| sf | 0.9 V | -40 C | 7 | 0 | stop at 0.756 us | 1,386 | 12,968 | 490 s |
-| sf | 1.32 V | -40 C | 6 | 0 | stop at 0.952 us | 1,848 | 14,639 | 537 s |
-| sf | 0.9 V | 85 C | 7 | 0 | stop at 0.705 us | 1,213 | 10,640 | 395 s |
-| sf | 1.32 V | 85 C | 5 | 0 | stop at 0.852 us | 1,572 | 11,631 | 485 s |
-| fs | 0.9 V | -40 C | 5 | 0 | stop at 0.502 us | 810 | 6,577 | 228 s |
-| fs | 1.32 V | -40 C | 5 | 0 | stop at 0.652 us | 1,181 | 9,045 | 348 s |
-| fs | 0.9 V | 85 C | 5 | 0 | stop at 0.803 us | 1,394 | 11,457 | 464 s |
-| fs | 1.32 V | 85 C | 5 | 0 | stop at 2.025 us | 4,117 | 29,043 | 1,148 s |
+| ff | 0.9 V | -40 C | 7 | 0 | stop at 0.804 us | 1,456 | 12,385 | 476 s |
+| ff | 1.32 V | -40 C | 6 | 0 | end | 8,260 | 60,694 | 2,495 s |
+| ff | 0.9 V | 85 C | 5 | 0 | end | 7,201 | 60,969 | 2,502 s |
+| ff | 1.32 V | 85 C | 5 | 0 | end | 7,741 | 51,747 | 2,164 s |
+| sf | 0.9 V | -40 C | 7 | 0 | stop at 0.756 us | 1,386 | 12,968 | 505 s |
+| sf | 1.32 V | -40 C | 6 | 0 | stop at 0.952 us | 1,848 | 14,639 | 561 s |
+| sf | 0.9 V | 85 C | 7 | 0 | stop at 0.705 us | 1,213 | 10,640 | 424 s |
+| sf | 1.32 V | 85 C | 5 | 0 | stop at 0.852 us | 1,572 | 11,631 | 481 s |
+| fs | 0.9 V | -40 C | 5 | 0 | stop at 0.502 us | 810 | 6,577 | 264 s |
+| fs | 1.32 V | -40 C | 5 | 0 | stop at 0.652 us | 1,181 | 9,045 | 385 s |
+| fs | 0.9 V | 85 C | 5 | 0 | stop at 0.803 us | 1,394 | 11,457 | 493 s |
+| fs | 1.32 V | 85 C | 5 | 0 | stop at 2.025 us | 4,117 | 29,043 | 1,298 s |
 
 The 16 corner points and the 0.8 V run that stop were rerun by `make corners-standin`
 on the same decks with the PSP terminal voltages clamped during Newton. All 17 ran to
