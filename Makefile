@@ -83,6 +83,7 @@ standby-split: all
 	signoff sim signoff/bigstrobe.toml standby_split --corner ff --at vdd=1.32 --at temp=85 --out $(BUILD)/standby_split
 
 # the model's margin in sigma at 0.9 V, -40 C of the corners whose own point is elsewhere, outside CI
+# signoff sim exits 1 while the margin there misses its 7 sigma, so this target does too.
 margin-cold: all
 	signoff sim signoff/bigstrobe.toml model --corner tt,ff,fs --at vdd=0.9 --at temp=-40 --samples 2 --out $(BUILD)/margin_cold
 

@@ -134,8 +134,9 @@ column's sense output just meets a setup time before STROBE_RD. The sign-off tak
 at each corner's own point. At 0.9 V, -40 C, where the margin is lowest, it was 6.57 and
 5.98 sigma at tt, 7.36 and 6.73 at ff and 6.96 and 6.36 at fs (CI run of 371d14e, which
 held these points as a row, model figure). Their six sampled runs took 1,019 s
-in the CI run of 371d14e, and the sign-off is already over its time, so these points
-stay outside CI (Design failures, "Cost of the sign-off, bench by bench"). At ss the failing column keeps
+in that run, and the sign-off is already over its time, so these points stay outside
+CI (Design failures, "Cost of the sign-off, bench by bench"). `make margin-cold` gave the
+same figures. At ss the failing column keeps
 21% of its read current, 5.1 to 5.6 sigma of a 40 to 44 mV gate-referred spread, each
 figure uncertain by about 0.2 sigma from its 288 read and 128 sense copies. The
 linearised figure read 52 to 150 sigma in the same runs.
@@ -415,7 +416,7 @@ with one simulation per core, and prints the pending list and its own wall time.
 `make logic` runs the logic bench and the reset test of ctrl, and `make flow` takes ctrl
 through the stock OpenROAD flow, as the sign-off does.
 
-Four more runs stay outside CI, because they are long. `make fast` runs the macro deck's
+Six more runs stay outside CI, because they are long. `make fast` runs the macro deck's
 pattern at 100 MHz at typical (`benches/fast.sp`, the same circuit as the calibration
 deck) and prints its errors, code and CPU. `make crossings` runs each block's
 shortest bench at the crossings of process, supply and temperature and writes
@@ -423,7 +424,10 @@ shortest bench at the crossings of process, supply and temperature and writes
 NaN iterate, with the PSP terminal voltages clamped during Newton, and writes
 `doc/corners_standin.rst`. `make datasheet` runs the model, read and leakage benches at
 the points that the datasheet's plots need, the model with its supply sweep, and draws
-them (`doc/plot_datasheet.py`).
+them (`doc/plot_datasheet.py`), and lists the rows each run missed. `make margin-cold`
+runs the model's margin in sigma at 0.9 V, -40 C of tt, ff and fs, and exits 1 while it
+misses 7 sigma there. `make standby-split` prints the macro core's standby current by
+block (`benches/standby_split.sp`).
 
 The datasheet, `doc/datasheet.rst`, is what you read first to use the macro: pins,
 cycle, operating range and electrical characteristics.
