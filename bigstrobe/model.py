@@ -523,8 +523,7 @@ def shortfall_margin(run, point, offsets, sigma_offset, sigma_trip):
     sense inverter is then slower than at the nominal slope. The search is repeated with
     the delay of each new failing slope until the failing read current settles.
     """
-    strobe = {key: point[key] for key in ("t_fixed", "t_tap", "t_read_strobe", "t_setup")}
-    args = (point["replica"], strobe, offsets, sigma_offset, sigma_trip)
+    args = (point["replica"], point, offsets, sigma_offset, sigma_trip)
     columns = [dict(column) for column in point["columns"]]
     results = [current_margin(column, *args) for column in columns]
     passes = 1

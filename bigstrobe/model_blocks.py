@@ -466,7 +466,7 @@ xdelay RWL_REP VDD VDD VDD VDD BIAS_EN PCH_B STROBE VDD 0 delay_line"""
                    f"meas tran t_clock when v(STB)={vdd / 2:.6f} td={edge - 1e-9:.4e} rise=1",
                    "print t_clock"]
         for k, lead in enumerate(leads):
-            start = edge - lead - t_inv - (vdd - v_trip) / slope
+            start = edge - lead - t_inv - fall
             lines += [f"vr{k} RBLF{k} 0 pwl(0 0 1n {vdd} {start:.4e} {vdd} {start + vdd / slope:.4e} 0)",
                       f"xflop{k} RBLF{k} VDD STB SOF{k} QF{k} VDD 0 rbl_sense",
                       f"cq{k} QF{k} 0 10f"]
