@@ -1065,3 +1065,183 @@ Fix
    for ``make standby-split``. The sign-off stays over 90 minutes on this machine, and
    the macro run's own cost is the lever that remains (timepoints and what the deck
    simulates beyond the macro), left to the strobe redesign's release.
+
+Strobe path after the selected tap
+----------------------------------
+
+Symptom
+   At ss, 0.9 V, -40 C the strobe at code 0 came 4.06 ns after the replica wordline, twice
+   the slowest column's 2.0 ns access, and 3.38 ns of it came after the selected tap
+   (model_point bench at ss on 9f28b8c, model figure). A read at code 0 was already
+   correct, so the calibration did not decide the read.
+Cause
+   The 16:1 tree of minimum transmission gates barely conducts near mid-rail at 0.9 V with
+   slow, cold devices, and the first starved stage sat in every code's path.
+Fix
+   The wave enters the delay line at stage 16 - CODE and the last stage sets the strobe
+   latch, and code 0 sets the latch straight from IN through a NAND3 on its predecode
+   lines and an inverter, so the strobe passes exactly CODE starved stages and no tree.
+   A first cut that entered at stage 15 - CODE kept one 1.42 ns tap in every path (1.97
+   ns at code 0 at ss, 0.9 V, -40 C, ``delay_line`` bench, schematic). With the direct
+   entry the same bench gives 0.81 ns from IN to STROBE at code 0 there and 0.17 ns at ff,
+   1.32 V, 85 C.
+   This is on the branch ``strobe-redesign``, not on main (Design failures, "NaN
+   iterates with the 0.4 um read stack").
+
+Starved share of a tap
+----------------------
+
+Symptom
+   With the starving gate forced to VDD the landed tap kept 86.8% of its length at ff,
+   1.32 V, 85 C (0.121 of 0.139 ns, ``delay_line`` bench on the landed netlist), so the
+   tap hardly followed the read current there.
+Cause
+   The starving device carried a whole read-stack current, as much as the stage's
+   inverter and NOR3 passed unstarved, so those gates set most of the tap.
+Fix
+   The stage's unstarved part is fast (a 0.6 um NMOS on the previous tap, a 1.2 um
+   starving device, and an inverter output whose input is pulled up by a 0.15 um PMOS at
+   precharge in place of the NOR3), and the bias diode XMND is 2.75 times the starving
+   device, so each stage carries that fraction of the mirrored read current. Unstarved
+   share at ff, 1.32 V, 85 C, mean tap from IN to the last stage (``delay_line`` bench,
+   schematic): 32.5% at a ratio of 2, 30.0% at 2.5 and 27.8% at 2.75, which was adopted.
+   The tap is then 0.154 ns at ff, 1.32 V, 85 C and 1.58 ns at ss, 0.9 V, -40 C.
+   This is on the branch ``strobe-redesign``, not on main (Design failures, "NaN
+   iterates with the 0.4 um read stack").
+
+Model's bitline blocks at 1.32 V
+--------------------------------
+
+Symptom
+   With the 0.4 um read stack the model's column block stopped with a time step too
+   small at 11 of the 20 corner points (``model_point`` bench over the 20 points). Most
+   stops came within 1 ns of the start, in the decoder's WLEN gate and clock nodes, and
+   one at ss, 0.9 V, -40 C came at 5.65 ns as the bitline source rose again.
+Cause
+   PSP iterates that turn NaN (Design failures, "NaN iterates after the read foot"). The
+   early stops came with the supply present from the first step while every node started
+   at zero. A largest step of 0.1 ns moved the stop at ss, 0.9 V, -40 C and not the early
+   ones.
+Fix
+   The bitline blocks power the periphery up over 0.5 ns, with the array on a supply of
+   its own that is there from the start so the cells keep their set values. A block that
+   still stops on a time step too small is run again with the next of three step
+   settings, and the bench says so. All ten points at 1.32 V then ran (``model_point``
+   bench, model figure).
+   This is on the branch ``strobe-redesign``, not on main (Design failures, "NaN
+   iterates with the 0.4 um read stack").
+
+Margin in sigma at the slow corners
+-----------------------------------
+
+Symptom
+   ``model_margin_sigma`` read 5.60 and 5.07 sigma at ss and 6.05 and 5.49 at sf, the two
+   mismatch samples of each (CI run of 371d14e, model figure), against the row's 7.
+Cause
+   The read stack's gate-referred spread was 40 to 44 mV at ss, and the failing column
+   kept about 21% of its read current at the calibrated strobe. A later strobe gains
+   little, because the stack's current falls slowly with offset there.
+Fix
+   Attempt 1 widened the cell's read access and driver devices from 0.20 to 0.40 um
+   (about 1.7 times the read current, 17.5 uA at ss, 0.9 V, -40 C), widened the read foot
+   to 1.2 um to keep it three times the driver, and doubled the replica's dummy load to
+   eight gates, so the replica, whose four stacks widened too, crosses about as late as
+   before. The strobe redesign above came with it. The margins became 9.52 and 8.65 sigma
+   at ss and 10.03 and 9.15 at sf (``signoff sim`` of the model bench with two samples
+   at ss and sf, model figure), with a gate-referred spread of 29 to 32 mV and the
+   failing column at 10.3 to 10.5% of its current. The calibrated code at ss is 6 with a
+   1.61 ns tap, so STROBE rises about 10.4 ns after the replica wordline and STROBE_RD
+   0.41 ns later. At tt, ff and fs the sampled runs gave 11.67 to 16.69 sigma.
+   This is on the branch ``strobe-redesign``, not on main (Design failures, "NaN
+   iterates with the 0.4 um read stack").
+
+Read latency at ss, 0.9 V, -40 C
+--------------------------------
+
+Symptom
+   The stretch row ``read_latency_slow`` (RWL15 to Q at most 6 ns at ss, 0.9 V, -40 C)
+   is not met. With the redesigned strobe the calibrated code there is 6 with a 1.61 ns
+   tap, and STROBE comes about 10.4 ns after the replica wordline (model figure).
+Cause
+   Three rows fix the strobe's place at that point. At least 70% of a tap must be starved
+   delay at ff, 1.32 V, 85 C, which keeps the tap there at 0.154 ns, about 3.6 times the
+   unstarved 0.043 ns. The tap follows the read current, so it is 10.3 times longer at
+   ss, 0.9 V, -40 C (1.58 ns, ``delay_line`` bench). The replica must lead the code-0
+   strobe by at least 4 taps at every point, and ss, 0.9 V, -40 C has the smallest lead
+   (4.54 taps), so the replica crosses at least 6.4 ns after the code-0 strobe there, and
+   the strobe comes one to two taps after the replica.
+Fix
+   None in this release. The row stays a stretch row with its figure. A shorter read at
+   ss needs a tap that grows less from ff to ss than the read current does, or a finer
+   tap at the slow points with a longer code.
+   This is on the branch ``strobe-redesign``, not on main (Design failures, "NaN
+   iterates with the 0.4 um read stack").
+
+Delay line start state
+----------------------
+
+Symptom
+   The replica bench's calibration access read every tap and the strobe within 25 ps of
+   the start and ended at code 15 with CAL_FAIL at tt, ff, sf and fs, and the same
+   access at ss ran out of its window before the strobe at code 15 rose.
+Cause
+   Each stage's output is an inverter on a node that a weak PMOS pulls up at precharge.
+   From all-zero nodes under ``uic`` every stage output rose at the first step, and the
+   last one set the strobe latch. At ss, 0.9 V, -40 C fifteen 1.58 ns taps outlast the
+   25 ns low phase of a 20 MHz clock, so the code-15 access, which times every tap,
+   never strobed.
+Fix
+   Every deck that holds the delay line starts its stage nodes precharged and its set
+   path idle with ``.ic``, every edge in the replica bench is searched from 1 ns before
+   the falling clock, and the replica bench's calibration access keeps its clock low
+   for 75 ns. The model's calibrated codes are 6 to 9 at the 20 points (``model_point``
+   bench, model figure), so a calibrated strobe stays well inside the low phase.
+   This is on the branch ``strobe-redesign``, not on main (Design failures, "NaN
+   iterates with the 0.4 um read stack").
+
+NaN iterates with the 0.4 um read stack
+---------------------------------------
+
+Symptom
+   With the 0.4 um read stack, the 1.2 um read foot, the eight-gate replica load and the
+   redesigned delay line, the typical macro run stopped with a time step too small at
+   0.4014 us, in a calibration access as the last tap rose (``signoff sim`` of the macro
+   bench at tt, extracted array). Plain ngspice runs of the deck that ``signoff sim``
+   wrote, each changed in one place, stopped as follows:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Stop
+      * - none, again after the delay line's start state was set
+        - 0.4014 us
+      * - ``gmin=1e-11``, a largest step of 5 ns, or ``rshunt=1e12``
+        - 0.4014 us
+      * - ``reltol`` 1.25e-3, 1.5e-3
+        - 0.551 us, 1.102 us
+      * - ``reltol`` 9e-4, 8e-4, 7e-4
+        - 1.302 us, 2.103 us, 1.402 us
+      * - ``rshunt=1e10``
+        - 0.602 us
+      * - the strobe latch set through a NOR2 with the last tap, as first cut
+        - 1.202 us
+      * - the landed delay line with the new cell, foot and replica load
+        - 1.203 us
+
+   The model's column block stopped at 0.9 V, -40 C of tt, ff and fs with each of its
+   three step settings, and the replica bench's read at ss stopped at 35.6 ns in a copy
+   with a stronger keeper, where ``rshunt=1e12`` let it end. The power run, at the
+   configuration's ``reltol=1e-4``, ended with 0 errors in 128 read bits at 216.4 uW
+   (1,501 s of ngspice analysis), and the calibration run ended at code 9 in 12 clocks.
+Cause
+   PSP iterates that turn NaN (Design failures, "NaN iterates after the read foot"). The
+   landed delay line stops the run as well, so the new cell, foot or replica load brings
+   the stops on. Each cell's read-stack middle node floats while its stored 0 and its low
+   read wordline hold both devices off, 256 such nodes in the array, and the 0.4 um
+   devices change their leakage. That this causes the stops was not shown.
+Fix
+   Not found. The circuits and bench changes of this entry and of the six entries
+   before it, from "Strobe path after the selected tap" to "Delay line start state", stay
+   on the branch ``strobe-redesign``, and main keeps the landed circuits, whose typical
+   macro run ends.
