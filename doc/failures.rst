@@ -1207,7 +1207,9 @@ Symptom
    redesigned delay line, the typical macro run stopped with a time step too small at
    0.4014 us, in a calibration access as the last tap rose (``signoff sim`` of the macro
    bench at tt, extracted array). Plain ngspice runs of the deck that ``signoff sim``
-   wrote, each changed in one place, stopped as follows:
+   wrote, each changed in one place, stopped as follows. The ``gmin`` and largest-step
+   rows and ``reltol`` 1.25e-3 and 8e-4 ran on the deck before the delay line's start
+   state was set, which stopped at the same 0.4014 us.
 
    .. list-table::
       :header-rows: 1
@@ -1218,16 +1220,28 @@ Symptom
         - 0.4014 us
       * - ``gmin=1e-11``, a largest step of 5 ns, or ``rshunt=1e12``
         - 0.4014 us
-      * - ``reltol`` 1.25e-3, 1.5e-3
-        - 0.551 us, 1.102 us
+      * - ``reltol`` 2e-3, 1.5e-3, 1.25e-3
+        - 1.302 us, 1.102 us, 0.551 us
       * - ``reltol`` 9e-4, 8e-4, 7e-4
         - 1.302 us, 2.103 us, 1.402 us
+      * - ``reltol`` 6e-4, 5e-4
+        - 2.553 us, 3.025 us of 4.35 us
+      * - ``reltol=1e-4``
+        - not known: the run was stopped after 22 minutes so the sign-off could run alone
       * - ``rshunt=1e10``
         - 0.602 us
       * - the strobe latch set through a NOR2 with the last tap, as first cut
         - 1.202 us
       * - the landed delay line with the new cell, foot and replica load
         - 1.203 us
+
+   Typical macro runs of designs between the landed one and this one, written by
+   ``signoff sim``, stopped too: the landed design with the 0.4 um cell alone at
+   0.5515 us, with the redesigned delay line alone (0.2 um cell) at 0.5519 us, this design
+   with the 0.6 um foot at 0.4014 us, and this design with the four-gate replica load at
+   0.6017 us. Every stop of the table but one came 1.3 to 2.7 ns after a falling clock
+   edge, about when STROBE closes WLEN in an access, and the decoder's WLEN NOR2 series
+   node was the node named in several stops of the model's column block.
 
    The model's column block stopped at 0.9 V, -40 C of tt, ff and fs with each of its
    three step settings, and the replica bench's read at ss stopped at 35.6 ns in a copy
@@ -1236,12 +1250,79 @@ Symptom
    (1,501 s of ngspice analysis), and the calibration run ended at code 9 in 12 clocks.
 Cause
    PSP iterates that turn NaN (Design failures, "NaN iterates after the read foot"). The
-   landed delay line stops the run as well, so the new cell, foot or replica load brings
-   the stops on. Each cell's read-stack middle node floats while its stored 0 and its low
-   read wordline hold both devices off, 256 such nodes in the array, and the 0.4 um
-   devices change their leakage. That this causes the stops was not shown.
+   landed delay line stops the run as well, and so does the landed design with either
+   change alone, so the landed typical run ends by a narrow chance rather than because
+   its circuits avoid the stops. Each cell's read-stack middle node floats while its
+   stored 0 and its low read wordline hold both devices off, in every cell that stores
+   0. That these nodes cause the stops was not shown.
 Fix
    Not found. The circuits and bench changes of this entry and of the six entries
    before it, from "Strobe path after the selected tap" to "Delay line start state", stay
    on the branch ``strobe-redesign``, and main keeps the landed circuits, whose typical
    macro run ends.
+
+Cost of the sign-off on a faster machine
+----------------------------------------
+
+Symptom
+   ``bash .ci/run`` on a clean clone of 9659cd0, alone on the machine, took 4,005 s: the
+   sign-off's rows 3,552 s and its four planted faults 395 s, all caught. Its circuits
+   are those of 371d14e, whose CI run took 6,390 s.
+Cause
+   The machine is faster. The typical macro run took 1,628 s of ngspice analysis against
+   2,381 s, with the same 16 of 20 corner runs stopping on a NaN iterate. CPU of each
+   bench in that run (ngspice's analysis time for the decks, each run's elapsed time for
+   the command benches):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - CPU each
+        - CPU in all
+      * - macro
+        - 22
+        - 78 to 1,665 s
+        - 15,023 s
+      * - replica
+        - 35
+        - 136 to 210 s
+        - 6,124 s
+      * - model
+        - 15
+        - 92 to 850 s
+        - 3,852 s
+      * - power
+        - 1
+        - 1,198 s
+        - 1,198 s
+      * - drift
+        - 4
+        - 130 to 148 s
+        - 560 s
+      * - leakage
+        - 1
+        - 428 s
+        - 428 s
+      * - read
+        - 1
+        - 253 s
+        - 253 s
+      * - calibration
+        - 1
+        - 126 s
+        - 126 s
+      * - cell, trip, flow, logic, model_point
+        - 453
+        - under 70 s
+        - 470 s
+
+   The rows' runs add up to about 28,000 s of CPU, 58 minutes of eight cores. The five
+   macro runs that ended took 1,418 to 1,665 s, 1,578 s on average. Had all 22 run whole
+   at that cost, the macro bench would take about 34,700 s and the rows about 47,700 s,
+   99 minutes of eight cores, before the planted faults.
+Fix
+   None needed for this run, which is inside 90 minutes. The projection with every
+   macro run whole still passes 90 minutes, so a cheaper macro run remains the lever
+   once more corner runs end.

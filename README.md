@@ -128,6 +128,12 @@ to 22,320 s. This machine ran the typical macro run in 2,381 s of CPU, where the
 CI run of 9ea8035 took about 1,300 to 1,500 s for each macro run that ended. The CPU of
 each bench is in Design failures, "Cost of the sign-off, bench by bench".
 
+A later `.ci/run` on a clean clone of 9659cd0, whose circuits, benches and model are
+those of 371d14e, judged every row of the table above on the same figure and took 4,005 s
+on a faster machine (rows 3,552 s, planted faults 395 s). Its CPU of each bench, and the
+99 minutes that the rows would need with every macro run whole, are in Design failures,
+"Cost of the sign-off on a faster machine".
+
 The margin in sigma is the least mismatch from the nominal design, in sigma of the read
 stack's gate offset, the sense trip and the replica's stack offset together, at which a
 column's sense output just meets a setup time before STROBE_RD. The sign-off takes it
