@@ -1243,6 +1243,15 @@ Symptom
    edge, about when STROBE closes WLEN in an access, and the decoder's WLEN NOR2 series
    node was the node named in several stops of the model's column block.
 
+   With the PSP terminal voltages clamped during Newton as in ``make corners-standin``
+   (``scripts/psp_clamp.c`` preloaded into ``signoff sim``), the branch's typical macro
+   run ended with 0 errors in 512 bits, calibrated at code 9 in 12 clocks, with no
+   strobe fault and 3.99% of VDD on unselected wordlines (2,034 s of ngspice analysis,
+   37,603 of 249.8 million PSP evaluations clamped). Its run at ss, 0.9 V, -40 C ended
+   with 0 errors at code 6 in 9 clocks (2,161 s). These are stand-in runs outside the
+   sign-off, and they show that the redesigned macro reads and writes where it is
+   simulated to the end.
+
    The model's column block stopped at 0.9 V, -40 C of tt, ff and fs with each of its
    three step settings, and the replica bench's read at ss stopped at 35.6 ns in a copy
    with a stronger keeper, where ``rshunt=1e12`` let it end. The power run, at the
