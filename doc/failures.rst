@@ -1226,8 +1226,10 @@ Symptom
         - 1.302 us, 2.103 us, 1.402 us
       * - ``reltol`` 6e-4, 5e-4
         - 2.553 us, 3.025 us of 4.35 us
-      * - ``reltol=1e-4``
-        - not known: the run was stopped after 22 minutes so the sign-off could run alone
+      * - ``reltol=1e-4``, the configuration's tolerance
+        - none: 0 errors in 512 bits at code 9 after 12 clocks, in 3,983 s of analysis
+          against 1,628 s for the landed run at 1e-3 (``signoff sim`` of a copy of the
+          branch with the deck's tolerance changed)
       * - ``rshunt=1e10``
         - 0.602 us
       * - the strobe latch set through a NOR2 with the last tap, as first cut
