@@ -1104,7 +1104,9 @@ Fix
    precharge in place of the NOR3), and the bias diode XMND is 2.75 times the starving
    device, so each stage carries that fraction of the mirrored read current. Unstarved
    share at ff, 1.32 V, 85 C, mean tap from IN to the last stage (``delay_line`` bench,
-   schematic): 32.5% at a ratio of 2, 30.0% at 2.5 and 27.8% at 2.75, which was adopted.
+   schematic): 30.0% at a ratio of 2.5 and 27.8% at 2.75, which was adopted. A first cut
+   with an entry stage at every code, timed over its 15 chained taps alone, gave 32.5%
+   at a ratio of 2.
    The tap is then 0.154 ns at ff, 1.32 V, 85 C and 1.58 ns at ss, 0.9 V, -40 C.
    This is on the branch ``strobe-redesign``, not on main (Design failures, "NaN
    iterates with the 0.4 um read stack").
@@ -1120,14 +1122,16 @@ Symptom
 Cause
    PSP iterates that turn NaN (Design failures, "NaN iterates after the read foot"). The
    early stops came with the supply present from the first step while every node started
-   at zero. A largest step of 0.1 ns moved the stop at ss, 0.9 V, -40 C and not the early
-   ones.
+   at zero. A 0.1 ns step in place of 0.25 ns let the run at ss, 0.9 V, -40 C end, and a
+   0.1 ns largest step with the 0.25 ns step did not, nor did either remove the early
+   stops.
 Fix
    The bitline blocks power the periphery up over 0.5 ns, with the array on a supply of
    its own that is there from the start so the cells keep their set values. A block that
    still stops on a time step too small is run again with the next of three step
    settings, and the bench says so. All ten points at 1.32 V then ran (``model_point``
-   bench, model figure).
+   bench, model figure). The column block at 0.9 V, -40 C of tt, ff and fs still stopped
+   with all three settings in the model bench's runs without mismatch.
    This is on the branch ``strobe-redesign``, not on main (Design failures, "NaN
    iterates with the 0.4 um read stack").
 
@@ -1267,10 +1271,7 @@ Cause
    stored 0 and its low read wordline hold both devices off, in every cell that stores
    0. That these nodes cause the stops was not shown.
 Fix
-   Not found. The circuits and bench changes of this entry and of the six entries
-   before it, from "Strobe path after the selected tap" to "Delay line start state", stay
-   on the branch ``strobe-redesign``, and main keeps the landed circuits, whose typical
-   macro run ends.
+   Not found. main keeps the landed circuits, whose typical macro run ends.
 
 Cost of the sign-off on a faster machine
 ----------------------------------------
