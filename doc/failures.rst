@@ -1270,8 +1270,162 @@ Cause
    its circuits avoid the stops. Each cell's read-stack middle node floats while its
    stored 0 and its low read wordline hold both devices off, in every cell that stores
    0. That these nodes cause the stops was not shown.
+
+   A watch run (``scripts/psp_clamp.c`` with ``PSP_WATCH=5``, clamping nothing) of the
+   same deck cut to 0.45 us recorded Newton passes with a terminal over 5 V: 15 at
+   0.2759 us, on the series nodes of the decoder's NAND and WLEN NOR2 (up to 15 V) and on
+   a gate of the replica sense (21 V), one at 0.3511 us, and at 0.4014 us the series
+   nodes of the last delay-line stage's entry stack at 9 to 11 V. All of these
+   converged. At 0.40167 us one pass put the gate of stage 8's pull-up, which is tap 7,
+   at 8.6 kV, and the retries grew it to 1e7 V before the first NaN. ngspice's OSDI load
+   evaluates each device at the simulator's last iterate (the ``prev_solve`` it passes is
+   the previous right-hand side, ngspice source, ``src/osdi/osdiload.c``), and after a
+   failed solve the step is cut by eight and Newton starts again from that iterate, so
+   the kit's PSP, which limits no terminal voltage, never sees the last accepted point
+   again.
 Fix
-   Not found. main keeps the landed circuits, whose typical macro run ends.
+   Tolerances that only move the stop. Plain ngspice runs of the typical deck that
+   ``signoff sim`` wrote, each changed in one place, first over 0.45 us and then whole:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - 0.45 us window
+        - Whole run
+      * - none
+        - stop at 0.4014 us
+        - stop at 0.4014 us
+      * - ``abstol=1e-13``, or ``itl4=40``
+        - stop at 0.4014 us
+        - stop at 0.4014 us (``abstol``)
+      * - ``vntol=1e-7``
+        - not run
+        - stop at 1.302 us, after calibration at code 9 in 12 clocks
+      * - ``vntol=1e-7 abstol=1e-13``
+        - passed, 123 s
+        - stop at 0.602 us
+      * - ``method=trap``
+        - passed, 109 s
+        - stop at 0.952 us, after calibration at code 9 in 12 clocks
+      * - ``method=trap vntol=1e-7 abstol=1e-13``
+        - not run
+        - stop at 0.953 us, after calibration at code 8 in 11 clocks
+      * - ``xtrtol=1``
+        - passed, 226 s
+        - not run
+      * - ``reltol`` 3e-4, 2e-4
+        - passed, 181 s and 199 s
+        - not run
+
+   A watch library that follows each node between Newton passes (a variant of
+   ``scripts/psp_clamp.c`` outside the project) showed the stop at 0.4014 us: at
+   0.40140 us the last delay-line stage's entry stack still moved by 6.4 V in the eighth
+   Newton pass, and the point was accepted after the sixteenth. In the next step, 0.27 ns
+   long, the fifteenth pass moved tap 7 by 8.6 kV. No pass raised the PSP's limiting
+   flag.
+
+   On the branch ``strobe-redesign``, the typical run, the only one at 1.2 V, sets its
+   ``reltol`` in the macro deck's control block. A ``signoff run`` of the whole
+   configuration with 1e-4 there ended the typical run with 0 errors in 512 bits, code 9
+   after 12 clocks, no strobe fault and 4.11% of VDD on the unselected wordlines, in
+   23,159 timepoints and 4,652 s of analysis with ten simulations on the eight cores. The
+   sign-off's rows then took 5,591 s, too long for CI. A plain ngspice run of that deck
+   with 3e-4 ended with the same figures (0 errors, code 9, 12 clocks, no strobe fault,
+   4.10%) in 14,632 timepoints and 3,152 s beside four to eight other runs, and the
+   branch's deck now uses 3e-4. The landed typical run at 1e-3 took 7,859 timepoints. The
+   corner runs keep 1e-3, because all 22 at the tighter tolerance would not fit the
+   sign-off's time. main keeps the landed circuits and deck, whose typical macro run ends
+   at 1e-3.
+
+Column blocks at 0.9 V
+----------------------
+
+Symptom
+   In the ``signoff run`` of the redesign (0.4 um read stack, typical macro run at
+   ``reltol`` 1e-4), the model bench's runs without mismatch stopped at every corner in
+   a bitline block at 0.9 V (the column block at -40 C, at ss the one at 85 C), after
+   all three of its step settings, and so did both sf samples. model_agreement,
+   model_replica_lead_low and _high, model_drift_margin and model_margin_sigma at sf gave
+   no figure, and the planted keeper_swapped fault, whose model_point run stopped the same
+   way, was not caught.
+Cause
+   The column block at tt, 0.9 V, -40 C stopped at 1.4504 ns, while the periphery settled
+   after its supply ramp, with a time step too small. A library preloaded into ngspice
+   that compares each node between Newton passes (outside the project) showed Newton
+   passing 100 times at one timepoint after another, with the largest change a pass at
+   the stored 0 of the cell in row 5, column 1: 10 to 200 uV at about 0.3 mV, against
+   ngspice's tolerance of about 1 uV there. Each cut step started from the last iterate
+   until one diverged. No PSP evaluation raised the limiting flag. ``gmin`` of 1e-12 and
+   1e-9 stopped at the same 1.4504 ns as 1e-10, so the PSP takes no conductance from it.
+Fix
+   Plain ngspice runs of that deck, each changed in one place: a supply ramp of 2 ns, the
+   supply there from the start, an operating point instead of ``uic``, the unmeasured
+   bitlines on the cell supply, ``method=trap``, ``itl4=10``, ``reltol=1e-3``,
+   ``vntol`` of 1e-7, 1e-5, 1e-4 or 1e-3, and ``abstol=1e-11`` stopped between 1.17 and
+   4.15 ns. ``vntol=1e-5 abstol=1e-10`` together ended the block (622 s of analysis
+   beside seven other runs). The branch's bitline blocks now converge to 10 uV and
+   100 pA: the smallest current they measure is a leakage of 7 to 18 nA at tt, 1.2 V,
+   27 C, and the read currents are tens of uA.
+
+   With that change, ``signoff sim`` of the model bench at the five corners without
+   mismatch and with two samples at sf (seven runs at once) ended every block. Model
+   figures:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Code
+        - Replica lead (taps)
+        - Drift margin
+        - Model against read bench
+        - Run
+      * - tt
+        - 8
+        - 5.95 to 7.10
+        - 1.268 ns
+        - 19.48%
+        - 16.5 min
+      * - ss
+        - 6
+        - 4.54 to 6.77
+        - 1.387 ns
+        - 12.51%
+        - 13.5 min
+      * - ff
+        - 9
+        - 7.06 to 7.57
+        - 1.295 ns
+        - 11.83%
+        - 20.6 min
+      * - sf
+        - 7
+        - 5.50 to 7.09
+        - 1.242 ns
+        - 9.72%
+        - 16.4 min
+      * - fs
+        - 8
+        - 6.03 to 7.08
+        - 1.467 ns
+        - 19.39%
+        - 15.7 min
+
+   The sf samples gave 10.03 and 9.15 sigma in 9.1 and 8.7 min. In the sign-off run
+   above, the samples of the other corners had ended: 9.49 and 8.63 sigma at ss, 15.17
+   and 14.20 at tt, 16.69 and 15.95 at ff, 12.62 and 11.67 at fs. The planted
+   keeper_swapped fault's model_point run at ss, 0.9 V, -40 C then ended and missed
+   model_margin_slow with -6.27 taps, so it is caught by its figure. Two things keep the
+   redesign off main. The model is 19.4 to 19.5% off the read bench's access at tt and
+   fs, against the 15% of model_agreement, which the landed design meets with 5.25% at
+   most. And the model bench would cost about 10,400 s of CPU for its 15 runs, five of
+   about 16.5 min and ten samples of about 9 min, 2.7 times the 3,852 s of the CI run of
+   9659cd0, so the rows' CPU comes to about 41,000 s with the typical macro run at 3e-4
+   (macro 20,400 s, replica 6,100 s, model 10,400 s, the rest 4,300 s), 86 minutes of
+   eight cores before the planted faults and the build.
+   The tolerance change, like the deck changes above, is on the branch
+   ``strobe-redesign``, not on main.
 
 Cost of the sign-off on a faster machine
 ----------------------------------------
