@@ -1492,3 +1492,10 @@ Fix
    None needed for this run, which is inside 90 minutes. The projection with every
    macro run whole still passes 90 minutes, so a cheaper macro run remains the lever
    once more corner runs end.
+
+   ``bash .ci/run`` on a clean clone of c171557, whose circuits, benches and model are
+   those of 9659cd0, alone on the machine, exited 0 in 3,583 s: rows 3,208 s, planted
+   faults 328 s, all four caught, and the same 29 of 35 items passed. The typical macro
+   run took 1,484 s and the 22 macro runs 13,513 s of ngspice analysis. The five that
+   ended took 1,265 to 1,489 s, 1,418 s on average, so all 22 whole would take about
+   31,200 s.
