@@ -1276,8 +1276,12 @@ Cause
    0.2759 us, on the series nodes of the decoder's NAND and WLEN NOR2 (up to 15 V) and on
    a gate of the replica sense (21 V), one at 0.3511 us, and at 0.4014 us the series
    nodes of the last delay-line stage's entry stack at 9 to 11 V. All of these
-   converged. At 0.40167 us one pass put the gate of stage 8's pull-up, which is tap 7,
-   at 8.6 kV, and the retries grew it to 1e7 V before the first NaN. ngspice's OSDI load
+   converged. A variant that follows each node between Newton passes (outside the
+   project) showed the last stage's entry stack still moving by 6.4 V in the eighth pass
+   at 0.40140 us, a point accepted after the sixteenth, and no pass raising the PSP's
+   limiting flag. In the next step, 0.27 ns long, the fifteenth pass put the gate of
+   stage 8's pull-up, which is tap 7, at 8.6 kV, and the retries grew it to 1e7 V before
+   the first NaN. ngspice's OSDI load
    evaluates each device at the simulator's last iterate (the ``prev_solve`` it passes is
    the previous right-hand side, ngspice source, ``src/osdi/osdiload.c``), and after a
    failed solve the step is cut by eight and Newton starts again from that iterate, so
@@ -1296,9 +1300,9 @@ Fix
       * - none
         - stop at 0.4014 us
         - stop at 0.4014 us
-      * - ``abstol=1e-13``, or ``itl4=40``
+      * - ``abstol`` 1e-13 or 1e-10, or ``itl4=40``
         - stop at 0.4014 us
-        - stop at 0.4014 us (``abstol``)
+        - stop at 0.4014 us (``abstol=1e-13``)
       * - ``vntol=1e-7``
         - not run
         - stop at 1.302 us, after calibration at code 9 in 12 clocks
@@ -1317,13 +1321,6 @@ Fix
       * - ``reltol`` 3e-4, 2e-4
         - passed, 181 s and 199 s
         - not run
-
-   A watch library that follows each node between Newton passes (a variant of
-   ``scripts/psp_clamp.c`` outside the project) showed the stop at 0.4014 us: at
-   0.40140 us the last delay-line stage's entry stack still moved by 6.4 V in the eighth
-   Newton pass, and the point was accepted after the sixteenth. In the next step, 0.27 ns
-   long, the fifteenth pass moved tap 7 by 8.6 kV. No pass raised the PSP's limiting
-   flag.
 
    On the branch ``strobe-redesign``, the typical run, the only one at 1.2 V, sets its
    ``reltol`` in the macro deck's control block. A ``signoff run`` of the whole
@@ -1412,20 +1409,37 @@ Fix
         - 19.39%
         - 15.7 min
 
-   The sf samples gave 10.03 and 9.15 sigma in 9.1 and 8.7 min. In the sign-off run
-   above, the samples of the other corners had ended: 9.49 and 8.63 sigma at ss, 15.17
-   and 14.20 at tt, 16.69 and 15.95 at ff, 12.62 and 11.67 at fs. The planted
-   keeper_swapped fault's model_point run at ss, 0.9 V, -40 C then ended and missed
-   model_margin_slow with -6.27 taps, so it is caught by its figure. Two things keep the
-   redesign off main. The model is 19.4 to 19.5% off the read bench's access at tt and
-   fs, against the 15% of model_agreement, which the landed design meets with 5.25% at
-   most. And the model bench would cost about 10,400 s of CPU for its 15 runs, five of
-   about 16.5 min and ten samples of about 9 min, 2.7 times the 3,852 s of the CI run of
-   9659cd0, so the rows' CPU comes to about 41,000 s with the typical macro run at 3e-4
-   (macro 20,400 s, replica 6,100 s, model 10,400 s, the rest 4,300 s), 86 minutes of
-   eight cores before the planted faults and the build.
+   The sf samples gave 10.03 and 9.15 sigma in 9.1 and 8.7 min. In the sign-off run above,
+   the samples of the other corners had ended: 9.49 and 8.63 sigma at ss, 15.17 and 14.20
+   at tt, 16.69 and 15.95 at ff, 12.62 and 11.67 at fs. The planted keeper_swapped fault's
+   model_point run at ss, 0.9 V, -40 C then ended and missed model_margin_slow with -6.27
+   taps, so it is caught by its figure. Two things keep the redesign off main: the model's
+   agreement with the read bench (Design failures, "Model access with the 0.4 um read
+   stack"), and the cost. The model bench would cost about 10,400 s of CPU for its 15
+   runs, five of about 16.5 min and ten samples of about 9 min, 2.7 times the 3,852 s of
+   the CI run of 9659cd0, so the rows' CPU comes to about 41,000 s with the typical macro
+   run at 3e-4 (macro 20,400 s, replica 6,100 s, model 10,400 s, the rest 4,300 s), 86
+   minutes of eight cores before the planted faults and the build.
    The tolerance change, like the deck changes above, is on the branch
    ``strobe-redesign``, not on main.
+
+Model access with the 0.4 um read stack
+---------------------------------------
+
+Symptom
+   With the 0.4 um read stack, the model's access is 19.48% short of the read bench's
+   at tt (0.375 against 0.466 ns) and 19.39% at fs (0.780 against 0.968 ns), against the
+   15% of model_agreement; 12.51% at ss, 11.83% at ff and 9.72% at sf (``signoff sim``
+   of the model bench on the branch ``strobe-redesign``, model against extracted). The
+   landed design's largest is 5.25%.
+Cause
+   Not found. At tt the model's access is the wordline onset (102 ps), the discharge of
+   23.6 fF over 0.46 V at 67.8 uA (161 ps) and the sense delay (111 ps). The wider stack
+   roughly halves the discharge, so the onset and the sense delay, which the model takes
+   from block runs rather than from the read path, now set most of the access, and the
+   91 ps it lacks is a fifth of it.
+Fix
+   None yet. The redesign stays on its branch until the model meets model_agreement.
 
 Cost of the sign-off on a faster machine
 ----------------------------------------
